@@ -1,0 +1,44 @@
+# bosvc: the targets. `make test` is the project's test command (what CI runs).
+SHELL := /bin/bash
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all setup test pytest signoff pending sim buck transfer plots crossings clean
+
+all: test
+
+# Python packages that the project imports (system tools: ngspice, signoff, the IHP kit)
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+# the test command: unit tests of the measurement code, then every sign-off configuration whole
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: pending
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c -j $(JOBS); done
+
+# what is not met or not built yet
+pending:
+	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+
+# one bench at one corner while designing: make sim BENCH=lp_ac CORNER=tt
+sim:
+	signoff sim signoff/bosvc.toml $(BENCH) --corner $(CORNER)
+
+# the main job: the buck bench at tt and a PNG of both outputs (docs/buck_tt.png)
+buck:
+	signoff sim signoff/bosvc.toml buck --corner tt --out build/buck
+	$(PYTHON) -m bosvc.plots buck build/buck docs/buck_tt.png
+
+# the ideal V_LP and V_HP transfers against the transistors' .ac at tt (codes 15 and 4)
+transfer:
+	signoff sim signoff/bosvc.toml transfer --corner tt --out build/transfer
+	$(PYTHON) -m bosvc.plots transfer build/transfer docs/transfer_tt.png
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,230 @@
+"""Measurements on simulated waveforms and responses: product code, with tests in tests/.
+
+Every function checks its input and raises MeasureError where it can't give an answer (missing or
+garbled data, a crossing that is not there, a window outside the record): a check that can't run
+fails, it never returns a zero.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The data can't give the figure asked for."""
+
+
+def read_wrdata(path: str | Path) -> dict[str, np.ndarray]:
+    """Columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    The first column is the scale (time or frequency). A vector named twice in a row is complex
+    (real, imaginary). Returns {name: array}, the scale under its own name and under 'scale'.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: a row is not numbers: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not have the {len(names)} columns the header names")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: the data hold nan or inf")
+    data = {names[0]: rows[:, 0], "scale": rows[:, 0]}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            data[name] = rows[:, column] + 1j * rows[:, column + 1]
+            column += 2
+        else:
+            data[name] = rows[:, column]
+            column += 1
+    return data
+
+
+def _check_xy(x, y, what: str):
+    x, y = np.asarray(x, dtype=float), np.asarray(y)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MeasureError(f"{what}: the scale and the data differ in shape or hold under two points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{what}: the data hold nan or inf")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{what}: the scale does not rise strictly")
+    return x, y
+
+
+def corner_3db(freq, response) -> float:
+    """The first frequency where |response| falls 3.01 dB below its value at the lowest frequency.
+
+    A low-pass corner; interpolated on log frequency and dB. Raises where the response never falls
+    that far, or where it rises by more than 3 dB before (a peak is not a low-pass corner).
+    """
+    f, h = _check_xy(freq, response, "corner_3db")
+    mag = np.abs(h)
+    if np.any(mag <= 0) or np.any(f <= 0):
+        raise MeasureError("corner_3db: zero magnitude or frequency")
+    db = 20 * np.log10(mag / mag[0])
+    target = -20 * math.log10(math.sqrt(2))
+    below = np.nonzero(db <= target)[0]
+    if below.size == 0:
+        raise MeasureError("corner_3db: the response never falls 3 dB")
+    k = below[0]
+    if np.max(db[: k + 1]) > -target:
+        raise MeasureError("corner_3db: the response peaks by more than 3 dB before it falls")
+    x0, x1 = math.log10(f[k - 1]), math.log10(f[k])
+    y0, y1 = db[k - 1], db[k]
+    return 10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+
+
+def loop_gain(a, b):
+    """T = -a b from the two injections (a = v(B)/v(A) injected at A, b = v(A)/v(B) injected at B)."""
+    a, b = np.asarray(a, dtype=complex), np.asarray(b, dtype=complex)
+    if a.shape != b.shape:
+        raise MeasureError("loop_gain: the two runs differ in length")
+    return -a * b
+
+
+def unity_feedback_loop(closed):
+    """T = H/(1 - H): the loop gain of a unity-feedback amplifier from its closed response H."""
+    h = np.asarray(closed, dtype=complex)
+    if np.any(h == 1):
+        raise MeasureError("unity_feedback_loop: H = 1 exactly, the loop gain is unbounded")
+    return h / (1 - h)
+
+
+def phase_margin(freq, loop, start_gain: float | None = None) -> tuple[float, float]:
+    """(phase margin in degrees, unity-gain frequency) of a loop gain T(f), negative feedback.
+
+    T is taken as the gain around the loop with the inversion of negative feedback removed, so
+    1 + T = 0 is the edge of stability: PM = 180 + arg T at the first |T| = 1 crossing from above,
+    with the phase unwrapped from the first point considered, where T must lie within 135 degrees
+    of the positive real axis (a loop that inverts there is positive feedback). With start_gain, the record is taken from
+    the first frequency where |T| falls to start_gain: for an estimate of T that is not exact at
+    high loop gain (T = H/(1 - H) with a common-mode term), that point must still have |T| > 1.
+    """
+    f, t = _check_xy(freq, loop, "phase_margin")
+    if start_gain is not None:
+        if not start_gain > 1:
+            raise MeasureError("phase_margin: start_gain must be above 1")
+        first = np.nonzero(np.abs(t) <= start_gain)[0]
+        if first.size == 0:
+            raise MeasureError("phase_margin: the loop gain never falls to start_gain")
+        f, t = f[first[0]:], t[first[0]:]
+        if f.size < 2:
+            raise MeasureError("phase_margin: too few points after start_gain")
+    mag = np.abs(t)
+    if mag[0] <= 1:
+        raise MeasureError("phase_margin: the loop gain is not above 1 at the first frequency")
+    cross = np.nonzero(mag <= 1)[0]
+    if cross.size == 0:
+        raise MeasureError("phase_margin: the loop gain never falls to 1")
+    if abs(np.angle(t[0])) >= math.radians(135):
+        raise MeasureError("phase_margin: the loop gain inverts at the first frequency (positive feedback)")
+    k = cross[0]
+    phase = np.unwrap(np.angle(t))
+    x0, x1 = math.log10(f[k - 1]), math.log10(f[k])
+    y0, y1 = math.log10(mag[k - 1]), math.log10(mag[k])
+    share = (0 - y0) / (y1 - y0)
+    fu = 10 ** (x0 + share * (x1 - x0))
+    ph = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180 + math.degrees(ph), fu
+
+
+def _whole_window(t, v, f0: float, cycles: int):
+    """Uniform samples of the last `cycles` whole periods of v(t)."""
+    t, v = _check_xy(t, v, "window")
+    if f0 <= 0 or cycles < 1:
+        raise MeasureError("window: the frequency and the number of cycles must be positive")
+    length = cycles / f0
+    if t[-1] - t[0] < length * (1 - 1e-9):
+        raise MeasureError(f"window: the record is shorter than {cycles} cycles")
+    n = 256 * cycles
+    grid = t[-1] - length + (np.arange(n) + 0.5) * length / n
+    return grid, np.interp(grid, t, v)
+
+
+def fourier(t, v, f: float, f0: float, cycles: int) -> complex:
+    """Complex amplitude (peak) of v at frequency f over the last `cycles` periods of f0."""
+    grid, w = _whole_window(t, v, f0, cycles)
+    return 2 * np.mean(w * np.exp(-2j * math.pi * f * grid))
+
+
+def thd(t, v, f0: float, cycles: int = 10, harmonics: int = 10) -> float:
+    """Total harmonic distortion in percent: harmonics 2..`harmonics` over the fundamental."""
+    grid, w = _whole_window(t, v, f0, cycles)
+    w = w - np.mean(w)
+    amps = [abs(2 * np.mean(w * np.exp(-2j * math.pi * k * f0 * grid))) for k in range(1, harmonics + 1)]
+    if amps[0] <= 0:
+        raise MeasureError("thd: no fundamental")
+    return 100 * math.sqrt(sum(a * a for a in amps[1:])) / amps[0]
+
+
+def window_mean(t, v, t0: float, t1: float) -> float:
+    """Time average of v over [t0, t1] (trapezoids on the simulator's own steps)."""
+    t, v = _check_xy(t, v, "window_mean")
+    if not (t[0] <= t0 < t1 <= t[-1] * (1 + 1e-12)):
+        raise MeasureError(f"window_mean: the window {t0:g}..{t1:g} s is not inside the record")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum((vv[1:] + vv[:-1]) * np.diff(tt)) / 2 / (t1 - t0))
+
+
+def offset_current(t, v_out_minus_ref, r1: float, t0: float, t1: float) -> float:
+    """Input-referred offset current (A) of the LP output: (VREF - VLP)/R1, averaged over [t0, t1].
+
+    The LP output is VREF - R1 I_in, so an output error e stands for an input current -e/R1.
+    """
+    if not (r1 > 0 and math.isfinite(r1)):
+        raise MeasureError("offset_current: R1 must be a positive number")
+    return -window_mean(t, v_out_minus_ref, t0, t1) / r1
+
+
+def settle_time(t, v, tol: float, final_from: float) -> float:
+    """The time after which v stays within tol of its final value (its mean from final_from on).
+
+    Raises if the record has not settled: if the last sample is still outside the band, or if the
+    final stretch itself moves by more than the band.
+    """
+    t, v = _check_xy(t, v, "settle_time")
+    if tol <= 0:
+        raise MeasureError("settle_time: the band must be positive")
+    tail = t >= final_from
+    if tail.sum() < 2:
+        raise MeasureError("settle_time: the final stretch is outside the record")
+    final = np.mean(v[tail])
+    if np.ptp(v[tail]) > tol:
+        raise MeasureError("settle_time: the final stretch moves by more than the band")
+    outside = np.nonzero(np.abs(v - final) > tol)[0]
+    if outside.size == 0:
+        return float(t[0])
+    k = outside[-1]
+    if k == t.size - 1:
+        raise MeasureError("settle_time: still outside the band at the end")
+    return float(t[k + 1])
+
+
+def buck_figures(t, v_lp, v_hp, i_pin, r1: float, r2: float, f_ripple: float, periods: int = 10):
+    """(lp_err in A, hp_gain) of the buck bench over the last `periods` whole ripple periods.
+
+    lp_err = |mean(V_LP - VREF)/R1 + mean(I_pin)|: the LP output's error as an input current.
+    hp_gain = |V_HP(f)| / (R2 |I_pin(f)|) at the ripple fundamental f.
+    """
+    if not (r1 > 0 and r2 > 0):
+        raise MeasureError("buck_figures: R1 and R2 must be positive")
+    t = np.asarray(t, dtype=float)
+    start = t[-1] - periods / f_ripple
+    lp = window_mean(t, v_lp, start, t[-1]) / r1 + window_mean(t, i_pin, start, t[-1])
+    vh = fourier(t, v_hp, f_ripple, f_ripple, periods)
+    ii = fourier(t, i_pin, f_ripple, f_ripple, periods)
+    if abs(ii) == 0:
+        raise MeasureError("buck_figures: no ripple current at the fundamental")
+    return abs(lp), abs(vh) / (r2 * abs(ii))

@@ -1,0 +1,181 @@
+"""Figures of the benches whose data need more than an ngspice measure.
+
+Run after a deck by the sign-off tool (a bench's `post`) as `python3 -m bosvc.post BENCH`, in the
+project's root, with SIGNOFF_DIR naming the run's folder. Prints `name = number` lines. Any missing
+or garbled file makes it exit non-zero with the reason, and print no figure.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import ideal
+from .measure import (MeasureError, buck_figures, corner_3db, loop_gain, offset_current, phase_margin,
+                      read_wrdata, settle_time, thd, unity_feedback_loop, window_mean)
+
+
+def _folder() -> Path:
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def _data(name: str) -> dict:
+    return read_wrdata(_folder() / name)
+
+
+def lp_ac() -> dict:
+    d15, d1 = _data("lp_ac_15.txt"), _data("lp_ac_1.txt")
+    f_top = corner_3db(d15["frequency"], d15["zlp"])
+    f_bot = corner_3db(d1["frequency"], d1["zlp"])
+    return {"f_top_mhz": f_top / 1e6, "f_bot_mhz": f_bot / 1e6, "ratio": f_top / f_bot}
+
+
+def _offset(name: str) -> dict:
+    d = _data(name)
+    t, r1 = d["time"], float(np.median(d["r1"]))
+    t1 = t[-1]
+    ios = offset_current(t, d["elp"], r1, t1 - 10e-6, t1)
+    ios_x = offset_current(t, d["ex1"], r1, t1 - 10e-6, t1)
+    vos = window_mean(t, d["elp"] - d["ex1"], t1 - 10e-6, t1)
+    return {"ios_ua": ios * 1e6, "ios_x_ua": ios_x * 1e6, "zf1_vos_mv": vos * 1e3}
+
+
+def offset() -> dict:
+    return _offset("offset.txt")
+
+
+def shunt() -> dict:
+    on, off = _offset("shunt_on.txt")["ios_ua"], _offset("shunt_off.txt")["ios_ua"]
+    return {"ios_shunt_ua": on, "ios_noshunt_ua": off, "d_shunt_na": abs(on - off) * 1e3}
+
+
+def thd_bench() -> dict:
+    d = _data("thd.txt")
+    return {"thd_pct": thd(d["time"], d["elp"], 100e3, cycles=10, harmonics=10)}
+
+
+def _pm(a_file: str, b_file: str) -> tuple[float, float]:
+    a, b = _data(a_file), _data(b_file)
+    if not np.allclose(a["frequency"], b["frequency"]):
+        raise MeasureError(f"{a_file} and {b_file} have different frequencies")
+    return phase_margin(a["frequency"], loop_gain(a["ratio"], b["ratio"]))
+
+
+def zf_loop() -> dict:
+    d1, d2 = _data("zf1.txt"), _data("zf2.txt")
+    # H/(1 - H) carries the input pair's common-mode gain, which matters only where |T| nears the
+    # pair's CMRR (above 1e4 here): read the loop from |T| = 100 down
+    pm1, fu1 = phase_margin(d1["frequency"], unity_feedback_loop(d1["h"]), start_gain=100)
+    pm2, fu2 = phase_margin(d2["frequency"], unity_feedback_loop(d2["h"]), start_gain=100)
+    return {"pm1_deg": pm1, "pm2_deg": pm2, "fu1_mhz": fu1 / 1e6, "fu2_mhz": fu2 / 1e6}
+
+
+def ib_loop() -> dict:
+    pm15, fu15 = _pm("ib_a_15.txt", "ib_b_15.txt")
+    pm1, fu1 = _pm("ib_a_1.txt", "ib_b_1.txt")
+    a = _data("ib_a_15.txt")
+    zy2 = abs(np.interp(1e6, a["frequency"], a["zy2"].real) + 1j * np.interp(1e6, a["frequency"], a["zy2"].imag))
+    return {"pm_deg": min(pm15, pm1), "pm15_deg": pm15, "pm1_deg": pm1, "fu15_mhz": fu15 / 1e6,
+            "fu1_mhz": fu1 / 1e6, "zy2_ohm": zy2}
+
+
+def noise() -> dict:
+    d = _data("noise.txt")
+    f, inoise = d["frequency"], d["inoise"]
+    if not (f[0] <= 100e3 <= f[-1]):
+        raise MeasureError("noise: 100 kHz is outside the spectrum")
+    # interpolated on log frequency and log density
+    value = 10 ** np.interp(math.log10(100e3), np.log10(f), np.log10(np.abs(inoise)))
+    return {"in_pa_rthz": value * 1e12}
+
+
+def startup() -> dict:
+    d = _data("startup.txt")
+    t = d["time"]
+    final_from = t[-1] - 20e-6
+    times = [settle_time(t, d[name], 5e-3, final_from) for name in ("vl", "vh")]
+    return {"settle_us": max(times) * 1e6, "settle_lp_us": times[0] * 1e6, "settle_hp_us": times[1] * 1e6}
+
+
+def buck() -> dict:
+    d = _data("buck.txt")
+    r1, r2 = float(np.median(d["r1"])), float(np.median(d["r2"]))
+    err, gain = buck_figures(d["time"], d["elp"], d["ehp"], d["ipin"], r1, r2, 2e6, periods=10)
+    return {"lp_err_ua": err * 1e6, "hp_gain": gain}
+
+
+def transfer() -> dict:
+    log = (_folder() / "run.log").read_text()
+    out = {}
+    for code in (15, 4):
+        found = re.search(rf"transfer_code{code} gy=(\S+) r1=(\S+) r2=(\S+) c1=(\S+)", log)
+        if not found:
+            raise MeasureError(f"run.log has no operating-point line for code {code}")
+        gy, r1, r2, c1 = map(float, found.groups())
+        if not all(math.isfinite(x) and x > 0 for x in (gy, r1, r2, c1)):
+            raise MeasureError(f"code {code}: gy, R1, R2 and C1 must be positive numbers")
+        d = _data(f"transfer_{code}.txt")
+        f = d["frequency"]
+        f_c = ideal.corner(c1, 1 / gy)
+        lp_ideal, hp_ideal = ideal.lp(f, r1, c1, 1 / gy), ideal.hp(f, r2, c1, 1 / gy)
+        out[f"lp_dev{code}_db"] = ideal.deviation_db(f, d["zlp"], lp_ideal, 3 * f_c)
+        # the HP response is compared from a decade below its corner, where it has signal
+        keep = f >= f_c / 10
+        out[f"hp_dev{code}_db"] = ideal.deviation_db(f[keep], d["zhp"][keep], hp_ideal[keep], 3 * f_c)
+        out[f"f_ideal{code}_mhz"] = f_c / 1e6
+        out[f"f_lp{code}_mhz"] = corner_3db(f, d["zlp"]) / 1e6
+    return out
+
+
+def idac() -> dict:
+    """Worst error of ICY, ICX, 4 ICR and 4 ICB against code x IREF/5 over codes 1..15 (%), and the
+    largest difference between code 0 and code 1 (%), from the lines the deck echoes."""
+    log = (_folder() / "run.log").read_text()
+    rows = {}
+    for found in re.finditer(r"^idac_code (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M):
+        rows[int(found[1])] = [float(x) for x in found.groups()[1:]]
+    missing = sorted(set(range(16)) - set(rows))
+    if missing:
+        raise MeasureError(f"run.log has no currents for codes {missing}")
+    errors = []
+    for code in range(1, 16):
+        icy, icx, icr, icb, iref = rows[code]
+        if not iref > 0:
+            raise MeasureError(f"code {code}: IREF is not positive")
+        ideal_icon = code * iref / 5
+        errors += [abs(i / ideal_icon - 1) for i in (icy, icx, 4 * icr, 4 * icb)]
+    clamp = max(abs(a / b - 1) for a, b in zip(rows[0][:4], rows[1][:4]))
+    return {"code_err_pct": 100 * max(errors), "clamp_pct": 100 * clamp}
+
+
+BENCHES = {"lp_ac": lp_ac, "offset": offset, "shunt": shunt, "thd": thd_bench, "zf_loop": zf_loop,
+           "ib_loop": ib_loop, "noise": noise, "startup": startup, "buck": buck, "transfer": transfer, "idac": idac}
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m bosvc.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]]()
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"bosvc.post {argv[0]}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"bosvc.post {argv[0]}: {name} is not a finite number", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

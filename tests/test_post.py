@@ -1,0 +1,132 @@
+"""Tests of bosvc.post: the figures that pick a worst case pick it in either order, and a missing or
+garbled file fails the bench instead of printing a figure."""
+import math
+
+import numpy as np
+import pytest
+
+from bosvc import post
+
+
+def write(folder, name, scale_name, scale, **vectors):
+    header = [scale_name]
+    columns = [scale]
+    for key, value in vectors.items():
+        value = np.asarray(value)
+        if np.iscomplexobj(value):
+            header += [key, key]
+            columns += [value.real, value.imag]
+        else:
+            header.append(key)
+            columns.append(value)
+    rows = np.column_stack(columns)
+    text = " ".join(header) + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows) + "\n"
+    (folder / name).write_text(text)
+
+
+F = np.logspace(3, 9, 601)
+
+
+def loop_files(folder, a_name, b_name, fu_over_p2):
+    """Two injection files whose loop gain is 1e3 / ((1 + jf/1e3)(1 + jf/p2)), fu about 1 MHz."""
+    p2 = 1e6 / fu_over_p2
+    a = -1e3 / (1 + 1j * F / 1e3)
+    b = 1 / (1 + 1j * F / p2)
+    write(folder, a_name, "frequency", F, ratio=a, zy2=100 + 0j * F)
+    write(folder, b_name, "frequency", F, ratio=b)
+
+
+def expected_pm(fu_over_p2):
+    t = lambda f: 1e3 / ((1 + 1j * f / 1e3) * (1 + 1j * f / (1e6 / fu_over_p2)))
+    f = np.logspace(3, 9, 200001)
+    k = np.argmax(np.abs(t(f)) <= 1)
+    return 180 + math.degrees(np.angle(t(f[k])))
+
+
+@pytest.mark.parametrize("first,second", [(0.3, 1.5), (1.5, 0.3)])
+def test_ib_loop_takes_the_worse_code_in_either_order(tmp_path, monkeypatch, first, second):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    loop_files(tmp_path, "ib_a_15.txt", "ib_b_15.txt", first)
+    loop_files(tmp_path, "ib_a_1.txt", "ib_b_1.txt", second)
+    figures = post.ib_loop()
+    worse = min(expected_pm(first), expected_pm(second))
+    assert figures["pm_deg"] == pytest.approx(worse, abs=0.5)
+    assert figures["zy2_ohm"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("tau_lp,tau_hp", [(5e-6, 12e-6), (12e-6, 5e-6)])
+def test_startup_takes_the_slower_output_in_either_order(tmp_path, monkeypatch, tau_lp, tau_hp):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    t = np.linspace(0, 200e-6, 40001)
+    write(tmp_path, "startup.txt", "time", t, vl=1.65 * (1 - np.exp(-t / tau_lp)), vh=1.65 * (1 - np.exp(-t / tau_hp)))
+    figures = post.startup()
+    assert figures["settle_us"] == pytest.approx(12 * math.log(1.65 / 5e-3), rel=3e-3)
+
+
+def test_lp_ac_ratio(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path, "lp_ac_15.txt", "frequency", F, zlp=-5e4 / (1 + 1j * F / 1.1e6))
+    write(tmp_path, "lp_ac_1.txt", "frequency", F, zlp=-5e4 / (1 + 1j * F / 1.6e5))
+    figures = post.lp_ac()
+    assert figures["f_top_mhz"] == pytest.approx(1.1, rel=2e-3)
+    assert figures["f_bot_mhz"] == pytest.approx(0.16, rel=2e-3)
+    assert figures["ratio"] == pytest.approx(1.1 / 0.16, rel=4e-3)
+
+
+def test_missing_file_fails_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path, "lp_ac_15.txt", "frequency", F, zlp=-5e4 / (1 + 1j * F / 1.1e6))
+    assert post.main(["lp_ac"]) == 1
+    out = capsys.readouterr()
+    assert "=" not in out.out
+    assert "lp_ac_1.txt" in out.err
+
+
+def test_garbled_file_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "thd.txt").write_text("time elp\n0 1\n1e-6 x\n2e-6 1\n")
+    assert post.main(["thd"]) == 1
+
+
+def test_unknown_bench_and_no_folder(monkeypatch):
+    assert post.main(["nosuch"]) == 2
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["lp_ac"]) == 1
+
+
+def idac_log(folder, scale=None, drop=None, swap_bits=False):
+    """run.log lines as the idac deck echoes them: icy icx icr icb iref for codes 0..15."""
+    lines = []
+    for code in range(16):
+        if code == drop:
+            continue
+        real = max(code, 1)
+        if swap_bits:  # D1 and D3 exchanged inside the DAC
+            real = (real & 0b0101) | ((real & 0b0010) << 2) | ((real & 0b1000) >> 2)
+        icon = real * 1e-6 * (scale or {}).get(code, 1.0)
+        lines.append(f"idac_code {code} {icon:.6e} {icon:.6e} {icon / 4:.6e} {icon / 4:.6e} 5.000000e-06")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_idac_exact_and_one_bad_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    idac_log(tmp_path)
+    figures = post.idac()
+    assert figures["code_err_pct"] == pytest.approx(0, abs=1e-4)
+    assert figures["clamp_pct"] == pytest.approx(0, abs=1e-4)
+    idac_log(tmp_path, scale={7: 1.05})
+    assert post.idac()["code_err_pct"] == pytest.approx(5.0, rel=1e-4)
+
+
+def test_idac_catches_swapped_bits_and_missing_clamp(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    idac_log(tmp_path, swap_bits=True)
+    assert post.idac()["code_err_pct"] == pytest.approx(300.0, rel=1e-4)   # code 2 gives 8
+    idac_log(tmp_path, scale={0: 0.0})
+    assert post.idac()["clamp_pct"] == pytest.approx(100.0, rel=1e-4)
+
+
+def test_idac_missing_code_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    idac_log(tmp_path, drop=9)
+    assert post.main(["idac"]) == 1
