@@ -5,9 +5,15 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff pending sim buck transfer plots crossings clean
+.PHONY: all setup demo check test pytest signoff pending sim buck transfer clean
 
 all: test
+
+# on a fresh machine: set up and run the main job (the buck bench at tt, docs/buck_tt.png)
+demo: setup buck
+
+# on a fresh machine: set up and pass the tests (what CI runs)
+check: setup test
 
 # Python packages that the project imports (system tools: ngspice, signoff, the IHP kit)
 setup:

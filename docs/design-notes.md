@@ -1,0 +1,70 @@
+# bosvc design notes
+
+Each design failure met so far, with its cause and fix. Figures are from ngspice on the schematic
+(no layout yet); block-bench figures come from each block's own bench with ideal sources standing in
+for the other blocks (those benches were run while designing and are not in the repository), and
+in-place figures from `signoff sim signoff/bosvc.toml BENCH --corner CORNER` or `signoff run`.
+
+## Y port (bosvc_ystage)
+- **Choice of M1 (not a failure).** A sweep of one device with PTAT current at tt, ss_cold and ff_hot
+  (gm + gds at 15 uA and at 1 uA) gave the trade: the corner ratio grows and the corner rises with W
+  at a fixed L. W/L = 13.2/1 gives g_Y = 161-170 uS at code 15 and a ratio of 6.4-6.8 in place; at
+  L = 0.8 um the same gm gives less ratio, at 1.5 um the ratio drops. With PTAT Icon, g_Y moves by
+  under 6% over the three corners.
+
+## Y-to-X mirror (bosvc_yxmirror)
+- **Cascode at the edge of saturation at ff_hot.** Cause: the cascode-bias diode M5 (2/8 um at
+  Icon/4) gave about four times M3c's overdrive, so Vsd(M3) was 0.80 V and Vsd(M3c) 0.13 V at code 15,
+  ff_hot. Fix: M5 = 2/3 um: Vsd(M3) is now 0.25-0.42 V at code 15 and 0.11-0.14 V at code 1 (where
+  M3 and M4 still see equal Vsd through the matched cascodes), Vsd(M3c) 0.52-0.80 V (block run with
+  ideal bias sources at the three corners).
+
+## Z follower (bosvc_zfollower), from its block bench
+- Phase margin 58.4 deg at ff_hot in the first cut: the nulling resistor (1.3 kOhm) sat near 1/gm of
+  the output device and added no phase. Fix: 80 uA output, the output device at 0.4 um, 2.9 kOhm.
+- Noise 31.5 nV/rtHz at tt: a longer mirror reached 28.6 but moved the offset to 0.9 mV. Fix: tail
+  13.75 uA and pair 24 um wide, with the mirror scaled to match.
+- Still over its budget at ff_hot: supply current 150 uA against 120 (the bias is PTAT, x1.33 at
+  125 C; the power row, at tt, holds with 1.07 mW for the whole IP), and input noise 31.8 nV/rtHz
+  against an aim of 30 (0.64 pA/rtHz through R1, inside the IP's noise row).
+
+## Regulated current buffer (bosvc_ibuffer), from its block bench
+- First cut (wide common-gate device, no cascode): PM 47 deg, GM 5 dB; the common-gate device's
+  gate-drain overlap times its gain into the mirror node loaded g and fed Y forward into g. Fix: a
+  cascode with its gate at VDD, a narrower device, a weak-inversion mirror.
+- Ratioed devices with different finger widths were 2-4% off (420 nA at X). Fix: one finger size a type.
+- A grounded compensation capacitor alone gave 47 deg at r_Y = 45 kOhm. Fix: 40 kOhm rppd in series.
+- A 2 uA bias stack took 40 uA at ff_hot. Fix: 1 uA stack: 38.6 uA.
+- PMOS bias fingers at L = 4 um left 66 nA at X at ff_hot (drain-voltage difference). Fix: L = 8 um.
+
+## Control-current mirror (bosvc_idac), from its block bench
+- One cascode bias for every branch left the output-mirror diode 25 mV from the edge of saturation.
+  Fix: a separate bias VCN for the output side.
+- ICB cascoded at VC was at its limit at 0.6 V, ff_hot. Fix: one long NMOS with no cascode
+  (+0.6 to +1.1% systematic, inside the 3% row).
+- IB cascodes had 5 mV of margin at 0.6 V, ff_hot. Fix: unit W/L doubled and VC lowered by 80 mV.
+- ICY/ICX sigma 0.36% with 360 um2 devices. Fix: 480 um2 (L = 16 um): 0.25% (40 samples, tt).
+- The summing node had 0.75 V at ss_cold with the stacked PMOS cascode's body on VDD. Fix: its body on
+  its own source.
+
+## Benches and measurements (in place)
+- **Follower loop gain counted a local loop.** Two injections at OUT and at n1 also break the local
+  loop of the output device through the Miller capacitor, so T crossed near the second pole (15-17
+  MHz), not at the follower's unity-gain frequency. Fix: zf_loop takes T = H/(1 - H) from the closed
+  response in place (unity feedback at the output). That estimate carries the pair's common-mode gain,
+  which flips its sign where |T| nears the CMRR (low frequency); the phase margin is read from
+  |T| = 100 down (tested on a model with an 83 dB CMRR in tests/test_measure.py).
+- **ibuffer loop estimate inverted at low frequency.** Cause: through the host's 100 Ohm on VREF a
+  second path closes (g -> common-gate current -> X2 -> R2 -> VREF -> amplifier -> g); with Y2 held
+  by an injection its DC gain is about 2.5 and the two-node estimate turned positive feedback at
+  1 kHz (the measure refused it). Fix: ib_loop holds VREF stiff while reading the ibuffer's own loop;
+  every other bench keeps the 100 Ohm.
+- **Buck stimulus was a sawtooth.** PULSE with no flat top gave a near-vertical falling edge and a
+  -0.3 uA spike through the source's 1 pF. Fix: a B-source triangle, (2/pi) asin(sin(w t)), starting
+  at its 1 uA mean.
+- **Operating point fell back to a transient one** in one mismatch sample (tt, sample 10) of the
+  offset and zt benches: a singular start at the ibuffer's zero resistor. Fix: nodesets at mid-rail
+  on the signal nodes in benches/sources.inc.
+- **idac bench signs.** The first version echoed ngspice's current into each source's + terminal;
+  the measure read 200% error and failed the row. Fix: sinks and the source echoed positive in their
+  own direction.
