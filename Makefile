@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup demo check test pytest signoff pending sim buck transfer clean
+.PHONY: all setup demo check test pytest signoff pending sim buck transfer r8 clean
 
 all: test
 
@@ -45,6 +45,12 @@ buck:
 transfer:
 	signoff sim signoff/bosvc.toml transfer --corner tt --out build/transfer
 	$(PYTHON) -m bosvc.plots transfer build/transfer docs/transfer_tt.png
+
+# design review R8, outside CI: overload at twice the class-A range and back, codes 4 and 15, both
+# polarities; code change 15 -> 1 -> 15; every locked corner (results in docs/design-review.md)
+r8:
+	signoff sim signoff/bosvc.toml overload --corner tt,ss_cold,ff_hot --at code=4,15 --at pol=1,-1 --out build/r8 -j $(JOBS)
+	signoff sim signoff/bosvc.toml codestep --corner tt,ss_cold,ff_hot --out build/r8b -j $(JOBS)
 
 clean:
 	rm -rf build .pytest_cache

@@ -5,7 +5,8 @@ bosvc idac: the control-current mirror alone, codes 0 to 15
 * vdd - 1.5 V, IB1..IB3 at vdd - 1 V. For each code the currents are echoed with the measured IREF;
 * bosvc.post (idac) holds ICY, ICX, 4 ICR and 4 ICB to code x IREF/5, and code 0 to code 1.
 .param code=15
-.include benches/pins.inc
+.include benches/iref.inc
+.include benches/codepins.inc
 Vdd vdd 0 {vdd}
 Xdac iref d3 d2 d1 d0 icy icx icr icb ib1 ib2 ib3 vdd 0 bosvc_idac
 Vicy icy 0 {vdd/2}

@@ -155,8 +155,31 @@ def idac() -> dict:
     return {"code_err_pct": 100 * max(errors), "clamp_pct": 100 * clamp}
 
 
+def _recovery(t, names, d, start: float, end: float) -> float:
+    """Time from `start` until every named output stays within 5 mV of its mean over the last 10 us
+    before `end`."""
+    keep = (t >= start) & (t <= end)
+    if keep.sum() < 10:
+        raise MeasureError(f"no data between {start:g} and {end:g} s")
+    return max(settle_time(t[keep], d[name][keep], 5e-3, end - 10e-6) for name in names) - start
+
+
+def overload() -> dict:
+    d = _data("overload.txt")
+    t = d["time"]
+    return {"recover_us": _recovery(t, ("vl", "vh"), d, 25e-6, t[-1]) * 1e6}
+
+
+def codestep() -> dict:
+    d = _data("codestep.txt")
+    t = d["time"]
+    return {"settle_ab_us": _recovery(t, ("vl", "vh"), d, 10e-6, 60e-6) * 1e6,
+            "settle_ba_us": _recovery(t, ("vl", "vh"), d, 60e-6, t[-1]) * 1e6}
+
+
 BENCHES = {"lp_ac": lp_ac, "offset": offset, "shunt": shunt, "thd": thd_bench, "zf_loop": zf_loop,
-           "ib_loop": ib_loop, "noise": noise, "startup": startup, "buck": buck, "transfer": transfer, "idac": idac}
+           "ib_loop": ib_loop, "noise": noise, "startup": startup, "buck": buck, "transfer": transfer, "idac": idac,
+           "overload": overload, "codestep": codestep}
 
 
 def main(argv: list[str]) -> int:

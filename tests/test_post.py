@@ -130,3 +130,31 @@ def test_idac_missing_code_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     idac_log(tmp_path, drop=9)
     assert post.main(["idac"]) == 1
+
+
+@pytest.mark.parametrize("tau_lp,tau_hp", [(0.5e-6, 2e-6), (2e-6, 0.5e-6)])
+def test_codestep_takes_the_slower_output_after_each_change(tmp_path, monkeypatch, tau_lp, tau_hp):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    t = np.linspace(0, 110e-6, 110001)
+
+    def wave(tau):
+        v = np.full_like(t, 1.65)
+        after_a = (t >= 10e-6) & (t < 60e-6)
+        v[after_a] = 1.60 + 0.05 * np.exp(-(t[after_a] - 10e-6) / tau)
+        after_b = t >= 60e-6
+        v[after_b] = 1.65 - 0.05 * np.exp(-(t[after_b] - 60e-6) / tau)
+        return v
+
+    write(tmp_path, "codestep.txt", "time", t, vl=wave(tau_lp), vh=wave(tau_hp))
+    figures = post.codestep()
+    expected = 2 * math.log(0.05 / 5e-3)     # the slower output, in us
+    assert figures["settle_ab_us"] == pytest.approx(expected, rel=5e-3)
+    assert figures["settle_ba_us"] == pytest.approx(expected, rel=5e-3)
+
+
+def test_overload_fails_when_not_recovered(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    t = np.linspace(0, 80e-6, 8001)
+    ramp = 1.65 + np.where(t > 25e-6, (t - 25e-6) * 1e3, 0)   # still moving at the end
+    write(tmp_path, "overload.txt", "time", t, vl=ramp, vh=np.full_like(t, 1.65))
+    assert post.main(["overload"]) == 1

@@ -106,13 +106,14 @@ Rated for the corner rows: x from -0.05 to +0.4 (rows lp_corner_top_dc and corne
   then `signoff run` whole on each configuration in `signoff/` (about a minute on 8 cores). This is
   the project's test command; `.ci/run` installs what it needs and calls it.
 
-While designing: `make sim BENCH=lp_ac CORNER=tt`; `make transfer` prints the ideal-transfer comparison.
+While designing: `make sim BENCH=lp_ac CORNER=tt`; `make transfer` prints the ideal-transfer comparison;
+`make r8` runs the overload and code-change runs outside CI (results in `docs/design-review.md`).
 
 ## Layout of the repository
 - `cells/`: one leaf block a file (`bosvc_ystage`, `bosvc_yxmirror`, `bosvc_zfollower`,
   `bosvc_ibuffer`, `bosvc_idac`) and the top `bosvc.spice`.
-- `benches/`: plain ngspice decks, one per bench, and the shared bench sources (`sources.inc`,
-  `pins.inc`).
+- `benches/`: plain ngspice decks, one per bench, and the shared bench sources (`sources.inc`, made
+  of `host.inc`, `iref.inc` and `codepins.inc`).
 - `bosvc/`: Python: `measure.py` (corner, loop gain and phase margin, THD, Fourier gain, offset,
   settling), `ideal.py` (the ideal transfers), `post.py` (the benches' figures), `plots.py`.
 - `tests/`: pytest cases (`tests/cases/` inputs written here), `tests/faults/` planted bugs.

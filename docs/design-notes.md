@@ -68,3 +68,5 @@ in-place figures from `signoff sim signoff/bosvc.toml BENCH --corner CORNER` or 
 - **idac bench signs.** The first version echoed ngspice's current into each source's + terminal;
   the measure read 200% error and failed the row. Fix: sinks and the source echoed positive in their
   own direction.
+- **A bench parameter named sgn** stopped ngspice (sgn is a built-in function in its expressions):
+  the overload deck's polarity is named pol.

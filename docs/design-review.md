@@ -17,7 +17,7 @@ exists yet, so nothing here is from an extracted netlist.
 | R5. lp_zt at code 1 did not close with a small Y-to-X mirror | row lp_zt, codes 1 and 15, 40 fixed-seed samples at tt (signoff run); yxmirror devices 240 um2 | worst mean +-3 sigma +1.38 % at code 1 (limit +-3 %). Met |
 | R6. The offset budget left out the follower's offset and the bench's shunts | rows offset and offset_stretch, 40 samples (signoff run); bench offset also prints the follower's share in place (zf1_vos_mv) and the offset seen at X1 (ios_x_ua) | offset mean +-3 sigma -0.189 uA (limit 1.0, stretch 0.5): met, stretch met. Nominal follower offset in place 0.22-0.35 mV (0.004-0.007 uA through R1); its sigma from the follower's block bench, 40 samples: 2.1 mV (42 nA through R1) |
 | R7. The HP function row had no budget | bench buck at every corner (row function) | hp_gain 0.977-0.982 (0.7-1.05); function_typ 0.0055 uA (<= 0.5). Met |
-| R8. The class-A input range binds the sensed current's DC, and the corner moves with DC | port table states the range per code; buck runs at code 4 inside it; corner against DC: bench lp_dc (see the second review, case 3). Overload (2x range, then back) and code-change runs | Corner against DC measured and rated (README, ports). The overload and code-change runs outside CI have not been run yet: they were left for after the release-0.1 benches; they stay open in signoff/pending (r8_overload, r8_code_change) |
+| R8. The class-A input range binds the sensed current's DC, and the corner moves with DC | port table states the range per code; buck runs at code 4 inside it; corner against DC: bench lp_dc (second review, case 3). Outside CI (`make r8`, sim, 2026-12-24): bench overload, the input at twice its class-A range for 20 us and back, codes 4 and 15, both polarities; bench codestep, code 15 to 1 at 10 us and back at 60 us | Corner against DC measured and rated (README, ports). Recovery to within 5 mV: code 15, +10 uA: 0.66-0.94 us; -10 uA: 0.58-0.73 us; code 4, -6.4 uA: 1.1-1.3 us; code 4, +6.4 uA (M1 cut off, Y drifts until Icon pulls it back through C_t): 9.2-12.6 us, the slowest case, as the review foresaw. Code change 15 to 1: both outputs settled in 2.6-2.7 us; 1 to 15: 1.3-1.5 us. No limit is set for these; recorded only |
 
 ## Second review (cases read from the plan and the specification)
 
