@@ -112,8 +112,11 @@ def buck() -> dict:
 
 
 def transfer() -> dict:
+    """The ideal transfers (C1 and r_Y alone) against the transistors' .ac at codes 15 and 4: the
+    largest LP deviation up to the ideal corner and the largest HP deviation from a decade below it
+    to twice it (dB), the worse of the two codes, and each code's ideal and measured LP corner."""
     log = (_folder() / "run.log").read_text()
-    out = {}
+    out, lp_dev, hp_dev = {}, [], []
     for code in (15, 4):
         found = re.search(rf"transfer_code{code} gy=(\S+) r1=(\S+) r2=(\S+) c1=(\S+)", log)
         if not found:
@@ -124,14 +127,12 @@ def transfer() -> dict:
         d = _data(f"transfer_{code}.txt")
         f = d["frequency"]
         f_c = ideal.corner(c1, 1 / gy)
-        lp_ideal, hp_ideal = ideal.lp(f, r1, c1, 1 / gy), ideal.hp(f, r2, c1, 1 / gy)
-        out[f"lp_dev{code}_db"] = ideal.deviation_db(f, d["zlp"], lp_ideal, 3 * f_c)
-        # the HP response is compared from a decade below its corner, where it has signal
+        lp_dev.append(ideal.deviation_db(f, d["zlp"], ideal.lp(f, r1, c1, 1 / gy), f_c))
         keep = f >= f_c / 10
-        out[f"hp_dev{code}_db"] = ideal.deviation_db(f[keep], d["zhp"][keep], hp_ideal[keep], 3 * f_c)
+        hp_dev.append(ideal.deviation_db(f[keep], d["zhp"][keep], ideal.hp(f[keep], r2, c1, 1 / gy), 2 * f_c))
         out[f"f_ideal{code}_mhz"] = f_c / 1e6
         out[f"f_lp{code}_mhz"] = corner_3db(f, d["zlp"]) / 1e6
-    return out
+    return {"lp_dev_db": max(lp_dev), "hp_dev_db": max(hp_dev)} | out
 
 
 def idac() -> dict:

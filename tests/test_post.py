@@ -158,3 +158,21 @@ def test_overload_fails_when_not_recovered(tmp_path, monkeypatch):
     ramp = 1.65 + np.where(t > 25e-6, (t - 25e-6) * 1e3, 0)   # still moving at the end
     write(tmp_path, "overload.txt", "time", t, vl=ramp, vh=np.full_like(t, 1.65))
     assert post.main(["overload"]) == 1
+
+
+@pytest.mark.parametrize("bad_code", [15, 4])
+def test_transfer_takes_the_worse_code_in_either_order(tmp_path, monkeypatch, bad_code):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    from bosvc import ideal
+    lines = []
+    for code, gy in ((15, 160e-6), (4, 64e-6)):
+        r, c1 = 50e3, 20e-12
+        lines.append(f"transfer_code{code} gy={gy:.6e} r1={r:.6e} r2={r:.6e} c1={c1:.6e}")
+        scale = 10 ** (0.5 / 20) if code == bad_code else 1.0     # 0.5 dB too much gain
+        write(tmp_path, f"transfer_{code}.txt", "frequency", F,
+              zlp=scale * ideal.lp(F, r, c1, 1 / gy), zhp=ideal.hp(F, r, c1, 1 / gy))
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    figures = post.transfer()
+    assert figures["lp_dev_db"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["hp_dev_db"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["f_ideal15_mhz"] == pytest.approx(160e-6 / (2 * math.pi * 20e-12) / 1e6)

@@ -59,7 +59,9 @@ tt where the row says so.
 The project's own rows, same run: control current within 1.13 % of code x IREF/5 over codes 1-15
 (limit 3 %); code 0 equal to code 1 within 0.006 % (0.1 %); LP corner at the ends of the rated DC
 input 0.77-1.38 MHz (0.7-1.4) and ratio >= 6.34 (6); the source shunt moves the offset by 0.42 nA at
-most (10 nA); g_Y/gm1 = 1.003-1.006 (0.97-1.10). Two planted circuit faults are caught (`faults`).
+most (10 nA); g_Y/gm1 = 1.003-1.006 (0.97-1.10); the ideal transfers with C1 and r_Y alone (`bosvc/ideal.py`)
+agree with the .ac within 0.53 dB for LP up to the corner and 0.26 dB for HP from a decade below the
+corner to twice it, codes 15 and 4 (limit 1 dB). Two planted circuit faults are caught (`faults`).
 The verdict of that run is SIGNOFF OPEN: everything not met or not built stands in `signoff/pending`.
 Power at ff_hot (3.6 V, 125 C) is 1.56 mW (`signoff sim ... power --corner ff_hot`, schematic); the
 row holds at tt as the specification states.
