@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup demo check test pytest signoff pending sim buck transfer r8 clean
+.PHONY: all setup demo check test pytest signoff pending sim buck transfer r8 crossings clean
 
 all: test
 
@@ -51,6 +51,16 @@ transfer:
 r8:
 	signoff sim signoff/bosvc.toml overload --corner tt,ss_cold,ff_hot --at code=4,15 --at pol=1,-1 --out build/r8 -j $(JOBS)
 	signoff sim signoff/bosvc.toml codestep --corner tt,ss_cold,ff_hot --out build/r8b -j $(JOBS)
+
+# the crossings outside CI: every bench that a row uses, at the five crossing corners of
+# signoff/crossings/corners.toml, no mismatch (results in README). The configuration is written under
+# build/ from signoff/bosvc.toml (its benches, options and own rows, less the faults).
+CROSS_BENCHES := lp_ac lp_dc thd zf_loop ib_loop startup buck idac power noise ystage transfer offset zt shunt
+crossings:
+	mkdir -p build/cross
+	{ echo 'include = "signoff/bosvc.limits.toml"'; echo 'name = "bosvc"'; cat signoff/crossings/corners.toml; \
+	  awk '/^# ---- Planted faults/{exit} NR>1 && !/^include/ {print}' signoff/bosvc.toml; } > build/cross/crossings.toml
+	signoff sim build/cross/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ff_hot_lv,ss_passfast,ff_passslow --samples 0 -j $(JOBS) --out build/cross/out
 
 clean:
 	rm -rf build .pytest_cache
