@@ -9,8 +9,10 @@
 *   VDD  3.0-3.6 V;  VSS  ground
 * Bias, from IB (I_IB = 10 uA at 27 C): nb branch 2.5 uA, tail 13.75 uA, output 80 uA;
 * 113 uA from VDD at tt, 3.3 V, 27 C, IB branch included (block bench, transient and .op).
-* Loop (two-injection bench, OUT and n1): phase margin 62-67 deg into 10.1 pF at tt, ss_cold,
-* ff_hot, IN at 1.25 V, VREF, VREF+0.25 V; closed-loop -3 dB 6.4-9.9 MHz (ideal source on IN).
+* Loop, block bench while designing (two injections at OUT and n1, which also break the output
+* device's local loop through CC): 62-67 deg into 10.1 pF at tt, ss_cold, ff_hot, IN at 1.25 V, VREF,
+* VREF+0.25 V; closed-loop -3 dB 6.4-9.9 MHz (ideal source on IN). In place (bench zf_loop,
+* T = H/(1 - H) at unity feedback): 72-78 deg, unity-gain frequency 5.2-7.0 MHz.
 * Offset: hand estimate sigma 1.75 mV (pair 1.43 mV, mirror 1.0 mV with gm3 = gm1);
 * 40 mismatch samples (tt, seeds 1-40): mean 0.38 mV, sigma 2.1 mV.
 .subckt bosvc_zfollower IN OUT IB VDD VSS
