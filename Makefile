@@ -59,7 +59,7 @@ CROSS_BENCHES := lp_ac lp_dc thd zf_loop ib_loop startup buck idac power noise y
 crossings:
 	mkdir -p build/cross
 	{ echo 'include = "signoff/bosvc.limits.toml"'; echo 'name = "bosvc"'; cat signoff/crossings/corners.toml; \
-	  awk '/^# ---- Planted faults/{exit} NR>1 && !/^include/ {print}' signoff/bosvc.toml; } > build/cross/crossings.toml
+	  awk '/^# ---- Planted faults/{exit} !/^include/ {print}' signoff/bosvc.toml; } > build/cross/crossings.toml
 	signoff sim build/cross/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ff_hot_lv,ss_passfast,ff_passslow --samples 0 -j $(JOBS) --out build/cross/out
 
 clean:

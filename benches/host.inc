@@ -11,7 +11,6 @@
 *   r_twin = 0.1 V / i(vtw1), i(vtw2).
 * IREF, VREF and the D pins follow vdd, so a supply ramp ramps them all.
 
-
 .include benches/iref.inc
 
 * the IP

@@ -2,7 +2,6 @@
 * 5 uA x T/300.15 K, written on temper, into the pin through the ammeter Viref; its 10 MOhm || 1 pF
 * source impedance returns to the pin's own operating point (a node held at the pin's DC voltage from
 * the operating point on), so it puts no DC error into the reference. It follows vdd in a ramp.
-* IREF: PTAT current into the pin, with its source impedance returned to the pin's operating point
 Biref 0 irefs I = 5e-6 * (temper + 273.15) / 300.15 * min(1, max(0, v(vdd) / {vdd}))
 Viref irefs iref 0
 Eirb irb 0 iref 0 1
