@@ -5,7 +5,11 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup demo check test pytest signoff pending sim buck transfer r8 crossings clean
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := bosvc_ystage bosvc_yxmirror
+
+.PHONY: all setup demo check test pytest layout ystage-lvs signoff pending sim buck transfer r8 crossings clean
 
 all: test
 
@@ -19,11 +23,33 @@ check: setup test
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-# the test command: unit tests of the measurement code, then every sign-off configuration whole
-test: pytest signoff
+# the test command: unit tests of the measurement code, the drawn core built from its script, then
+# every sign-off configuration whole
+test: pytest layout ystage-lvs signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# the drawn core: GDS of each cell from layout/core.tcl, and bosvc_ystage's own extracted netlist
+# (Magic's extraction with the isolated p-wells added as isolbox lines), all under build/layout
+layout:
+	mkdir -p build
+	$(MAGIC) layout/core.tcl > build/layout.log 2>&1
+	$(MAGIC) layout/extract.tcl > build/extract.log 2>&1
+	@for c in $(DRAWN); do test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds (see build/layout.log)"; exit 1; }; done
+	@test -s build/layout/bosvc_ystage.extracted.spice || { echo "layout: no extracted bosvc_ystage (see build/extract.log)"; exit 1; }
+	@grep "^margin" build/layout.log
+
+# stand-in for signoff's lvs of bosvc_ystage, which refuses the isolbox: netgen with the kit's setup
+# matches the MOS devices of Magic's extraction (dummies dropped) and the isolbox lines written from
+# the drawn nBuLay against the schematic; it does not show that the nBuLay is drawn or tied to VDD
+ystage-lvs: layout
+	cd build/layout && netgen -batch lvs "bosvc_ystage.lvs.spice bosvc_ystage" \
+	  "../../cells/bosvc_ystage.spice bosvc_ystage" $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl \
+	  ystage_lvs.out > ../ystage_lvs.log 2>&1
+	@grep -q "Circuits match uniquely" build/layout/ystage_lvs.out \
+	  && echo "ystage-lvs: bosvc_ystage's devices and nets match its schematic (netgen, isolbox by the extraction step)" \
+	  || { echo "ystage-lvs: FAIL, see build/layout/ystage_lvs.out"; exit 1; }
 
 signoff: pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c -j $(JOBS); done

@@ -1,5 +1,5 @@
 bosvc codestep: the code pins change from {codea} to {codeb} at 10 us and back at 60 us (design review R8)
-* Run outside CI (make r8). The whole filter with the host of benches/host.inc; the code pins are
+* Run outside CI (make r8). The whole filter in the host of benches/host.inc; the code pins are
 * driven here (20 ns edges through 1 kOhm). bosvc.post (codestep) gives the time after each change
 * until both outputs stay within 5 mV of the value they settle to before the next change.
 .param codea=15 codeb=1
@@ -12,6 +12,7 @@ bosvc codestep: the code pins change from {codea} to {codeb} at 10 us and back a
 .param c2 = {floor(codeb/4) - 2*floor(codeb/8)}
 .param c3 = {floor(codeb/8) - 2*floor(codeb/16)}
 .include benches/host.inc
+.include benches/ip.inc
 .include cells/bosvc.spice
 Vdd vdd 0 {vdd}
 Iin 0 isrc dc 0

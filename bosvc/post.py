@@ -37,6 +37,11 @@ def lp_ac() -> dict:
     return {"f_top_mhz": f_top / 1e6, "f_bot_mhz": f_bot / 1e6, "ratio": f_top / f_bot}
 
 
+def core_lp() -> dict:
+    d = _data("core_lp.txt")
+    return {"f_top_mhz": corner_3db(d["frequency"], d["zlp"]) / 1e6}
+
+
 def _offset(name: str) -> dict:
     d = _data(name)
     t, r1 = d["time"], float(np.median(d["r1"]))
@@ -178,7 +183,7 @@ def codestep() -> dict:
             "settle_ba_us": _recovery(t, ("vl", "vh"), d, 60e-6, t[-1]) * 1e6}
 
 
-BENCHES = {"lp_ac": lp_ac, "offset": offset, "shunt": shunt, "thd": thd_bench, "zf_loop": zf_loop,
+BENCHES = {"lp_ac": lp_ac, "core_lp": core_lp, "offset": offset, "shunt": shunt, "thd": thd_bench, "zf_loop": zf_loop,
            "ib_loop": ib_loop, "noise": noise, "startup": startup, "buck": buck, "transfer": transfer, "idac": idac,
            "overload": overload, "codestep": codestep}
 

@@ -1,0 +1,23 @@
+"""PNG of each drawn cell for the docs, from build/layout/CELL.gds with the kit's layer colours.
+
+    $PYTHON_EXE layout/png.py CELL ... (writes docs/layout_CELL.png)
+"""
+import os
+import sys
+
+import klayout.lay as lay
+
+LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+for cell in sys.argv[1:]:
+    gds = f"build/layout/{cell}.gds"
+    if not os.path.isfile(gds):
+        sys.exit(f"layout/png.py: no {gds}; run make layout first")
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(LYP)
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.save_image(f"docs/layout_{cell}.png", 900, 600)
+    print(f"wrote docs/layout_{cell}.png")
