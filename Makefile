@@ -13,7 +13,7 @@ DRAWN := bosvc_ystage bosvc_yxmirror
 
 all: test
 
-# on a fresh machine: set up and run the main job (the buck bench at tt, docs/buck_tt.png)
+# on a fresh machine: set up and run the main job (the buck bench at tt, doc/buck_tt.png)
 demo: setup buck
 
 # on a fresh machine: set up and pass the tests (what CI runs)
@@ -62,18 +62,18 @@ pending:
 sim:
 	signoff sim signoff/bosvc.toml $(BENCH) --corner $(CORNER)
 
-# the main job: the buck bench at tt and a PNG of both outputs (docs/buck_tt.png)
+# the main job: the buck bench at tt and a PNG of both outputs (doc/buck_tt.png)
 buck:
 	signoff sim signoff/bosvc.toml buck --corner tt --out build/buck
-	$(PYTHON) -m bosvc.plots buck build/buck docs/buck_tt.png
+	$(PYTHON) -m bosvc.plots buck build/buck doc/buck_tt.png
 
 # the ideal V_LP and V_HP transfers against the transistors' .ac at tt (codes 15 and 4)
 transfer:
 	signoff sim signoff/bosvc.toml transfer --corner tt --out build/transfer
-	$(PYTHON) -m bosvc.plots transfer build/transfer docs/transfer_tt.png
+	$(PYTHON) -m bosvc.plots transfer build/transfer doc/transfer_tt.png
 
 # design review R8, outside CI: overload at twice the class-A range and back, codes 4 and 15, both
-# polarities; code change 15 -> 1 -> 15; every locked corner (results in docs/design-review.md)
+# polarities; code change 15 -> 1 -> 15; every locked corner (results in doc/design-review.md)
 r8:
 	signoff sim signoff/bosvc.toml overload --corner tt,ss_cold,ff_hot --at code=4,15 --at pol=1,-1 --out build/r8 -j $(JOBS)
 	signoff sim signoff/bosvc.toml codestep --corner tt,ss_cold,ff_hot --out build/r8b -j $(JOBS)

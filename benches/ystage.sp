@@ -1,28 +1,44 @@
-bosvc ystage: the Y port's conductance g_Y against M1's gm, at code 15 and code 1 (design review R2)
-* g_Y from the impedance of node Y at 100 Hz (C1 is 80 MOhm there, the source shunt 10 MOhm, which
-* is taken out); gm and gds from M1's operating point. With M1's body on its source g_Y = gm + gds;
-* a body at VSS would add gmb (about 0.2-0.3 gm).
-.param code=15
+bosvc ystage: the Y port's conductance against its replica's, at code 15 and code 1 (design review R2)
+* g_Y from the impedance of node Y at 100 Hz (c1 is 80 MOhm there; the source shunt's 10 MOhm is
+* taken out), g_R from the impedance of the replica's node R, where m2's diode is all that conducts.
+* m2 is one finger of m1's four at a quarter of its current, so 4 g_R stands for gm1 + gds1 with no
+* body term: the ratio g_Y / 4 g_R is 1 with m1's body on its source and 1.2-1.3 with it at VSS.
+.param code=15 jy=1 jr=0
 .include benches/sources.inc
 .include cells/bosvc.spice
 Vdd vdd 0 {vdd}
-Iin 0 isrc dc 0 ac 1
+Iin 0 isrc dc 0 ac {jy}
+Ir 0 xdut.r dc 0 ac {jr}
 .control
 alterparam code=15
+alterparam jy=1
+alterparam jr=0
 reset
 ac lin 1 100 100
-let gy = real(1 / v(iin)) - 1e-7
-let gy15_us = gy * 1e6
-let gm15_us = @n.xdut.xys.xm1.nsg13_hv_nmos[gm] * 1e6
-let gy_gm15 = gy15_us / gm15_us
-print gy15_us gm15_us gy_gm15
+let gy15_us = (real(1 / v(iin)) - 1e-7) * 1e6
+set gy15 = "$&gy15_us"
+alterparam jy=0
+alterparam jr=1
+reset
+ac lin 1 100 100
+let gr15_us = real(1 / v(xdut.r)) * 1e6
+let gy15_us = $gy15
+let gy_gm15 = gy15_us / (4 * gr15_us)
+print gy15_us gr15_us gy_gm15
 alterparam code=1
+alterparam jy=1
+alterparam jr=0
 reset
 ac lin 1 100 100
-let gy = real(1 / v(iin)) - 1e-7
-let gy1_us = gy * 1e6
-let gm1_us = @n.xdut.xys.xm1.nsg13_hv_nmos[gm] * 1e6
-let gy_gm1 = gy1_us / gm1_us
-print gy1_us gm1_us gy_gm1
+let gy1_us = (real(1 / v(iin)) - 1e-7) * 1e6
+set gy1 = "$&gy1_us"
+alterparam jy=0
+alterparam jr=1
+reset
+ac lin 1 100 100
+let gr1_us = real(1 / v(xdut.r)) * 1e6
+let gy1_us = $gy1
+let gy_gm1 = gy1_us / (4 * gr1_us)
+print gy1_us gr1_us gy_gm1
 .endc
 .end

@@ -1,6 +1,6 @@
 """PNG of each drawn cell for the docs, from build/layout/CELL.gds with the kit's layer colours.
 
-    $PYTHON_EXE layout/png.py CELL ... (writes docs/layout_CELL.png)
+    $PYTHON_EXE layout/png.py CELL ... (writes doc/layout_CELL.png)
 """
 import os
 import sys
@@ -19,5 +19,5 @@ for cell in sys.argv[1:]:
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
-    view.save_image(f"docs/layout_{cell}.png", 900, 600)
-    print(f"wrote docs/layout_{cell}.png")
+    view.save_image(f"doc/layout_{cell}.png", 900, 600)
+    print(f"wrote doc/layout_{cell}.png")

@@ -73,6 +73,14 @@ def test_lp_ac_ratio(tmp_path, monkeypatch):
     assert figures["ratio"] == pytest.approx(1.1 / 0.16, rel=4e-3)
 
 
+def test_core_lp_corner_and_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["core_lp"]) == 1
+    assert "core_lp.txt" in capsys.readouterr().err
+    write(tmp_path, "core_lp.txt", "frequency", F, zlp=-5e4 / (1 + 1j * F / 1.25e6))
+    assert post.core_lp()["f_top_mhz"] == pytest.approx(1.25, rel=2e-3)
+
+
 def test_missing_file_fails_the_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write(tmp_path, "lp_ac_15.txt", "frequency", F, zlp=-5e4 / (1 + 1j * F / 1.1e6))
