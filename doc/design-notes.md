@@ -70,3 +70,26 @@ in-place figures from `signoff sim signoff/bosvc.toml BENCH --corner CORNER` or 
   own direction.
 - **A bench parameter named sgn** stopped ngspice (sgn is a built-in function in its expressions):
   the overload deck's polarity is named pol.
+
+## Drawn core (layout/core.tcl)
+- **Stale cell on a rerun.** Cause: `load` reads the .mag left by an earlier run, so a second run
+  drew every device twice over the first (two guard rings side by side, Act.b and M1.b errors).
+  Fix: the script empties build/layout before it draws.
+- **Isolated p-wells too close.** The first ystage had its three nBuLay regions 1.9 um apart
+  (NBL.c asks 3.2 um of p-well between nBuLay of different nets, NBL.d 2.2 um to NWell). Fix: the
+  halves of M1 sit 12 um from M2's centre. The NWell ring over nBuLay is 0.9 um wide (nmosi.d asks
+  0.62) and 1.65 um clear of the device's p+ ring (NW.f1, nmosi.b); the kit's deep_nwell_draw gave
+  a second tie ring 0.14 um inside the first, so the script draws the ring itself.
+- **Substrate ring not on VSS.** The VSS stub had no via1 onto the ring, so Magic named the
+  substrate a node of its own. Fix: a via1 on the ring under the stub.
+- **Dummy with its gate on another net.** The replica's outer dummy had its stripes on R and its
+  gate on VREF: signoff counts it as a device (only a dummy with every terminal on one net is
+  dropped), and pex found a third device. Fix: that dummy's gate is on R as well.
+- **Benches that probed M1 by name.** ystage and transfer read gm and gds of xm1 from the operating
+  point; the extraction renumbers devices and splits M1 into fingers, so both runs stopped. Fix:
+  g_Y comes from the impedance of node Y at 100 Hz, and the ystage row compares it with four times
+  the replica's conductance at node R (m2 is one of m1's four fingers at a quarter of its current).
+- **Circuit fault on a drawn cell.** With the cell extracted, a patch on its schematic alone leaves
+  the simulated netlist unchanged and makes the extraction disagree with the schematic, so the run
+  gives no value instead of failing the row. Fix: ystage_body_vss ties M1's p-well to VSS in the
+  schematic and in the layout script alike, and its fault entry rebuilds the layout.
