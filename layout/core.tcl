@@ -118,6 +118,15 @@ proc finish {cell ports} {
     gds write $cell
 }
 
+# a gate via lifted off the pad, for gates so short that a via on the pad comes near the stripes
+proc gate_high {net name j} {
+    set x [gx $name $j]
+    set y [expr {[gate_y $name] + 0.18}]
+    rect m1 [expr {$x - 0.15}] [gate_y $name] [expr {$x + 0.15}] $y
+    via1 $x $y
+    stub $net $x $y
+}
+
 
 # bosvc_yxmirror: M3/M4 in one row (drains A B B A, sources at the ends, a dummy each end),
 # cascodes and the bias diode in the row above
@@ -158,4 +167,238 @@ track OUT 10.6
 stub VDD -28.2 19.8
 track VDD 19.8 0.6
 finish bosvc_yxmirror {IN OUT BC VDD}
+
+# bosvc_idac: rows from the bottom: output sinks, their cascodes beside the pmos mirror,
+# dac and reference units, unit cascodes with switches and bias, fixed bias units
+begin bosvc_idac
+
+# output sinks and diode
+# drains X Y N N Y X, then ICB; XMB's drain is the end stripe, so the dummy beyond it is tied to ICB
+device sink sg13_hv_nmos 7.5 16 15 8.19 4.555
+gate_strap sink 2 14
+gate N sink 8
+gate VSS sink 1
+gate ICB sink 15
+sd VSS sink 0 1 3 5 7 9 11 13
+sd nX sink 2 12
+sd nY sink 4 10
+sd nN1 sink 6 8
+sd ICB sink 14 15
+body VSS sink [gx sink 1] bot
+
+# sink cascodes
+foreach {name out in x gj bj} {xmcx ICX nX -8.3 2 1 xmcn1 N nN1 0 4 1 xmcy ICY nY 8.3 3 1} {
+    device $name sg13_hv_nmos 12 1 4 $x 21.505
+    gate_strap $name 1 4
+    gate VCN $name $gj
+    sd $in $name 0 2 4
+    sd $out $name 1 3
+    body VSS $name [gx $name $bj] top
+}
+
+# pmos stacked diode and mirror
+# drains P1 P2 P2 P1, then ICR with its end dummy tied to ICR
+device pm sg13_hv_pmos 15 8 11 -80.13 23.005
+gate_strap pm 2 10
+gate SUM pm 5
+gate VDD pm 1
+gate ICR pm 11
+sd VDD pm 0 1 3 5 7 9
+sd SUM pm 2 8
+sd nP2 pm 4 6
+sd ICR pm 10 11
+body VDD pm [gx pm 1] top
+device p1c sg13_hv_pmos 10 1 4 -26.7 20.505
+gate_strap p1c 1 4
+gate SUM2 p1c 3
+sd SUM p1c 0 2 4
+sd SUM2 p1c 1 3
+body SUM p1c [gx p1c 1] top
+device pc2 sg13_hv_pmos 10 1 4 -16.6 20.505
+gate_strap pc2 1 4
+gate SUM2 pc2 3
+sd nP2 pc2 0 2 4
+sd N pc2 1 3
+body nP2 pc2 [gx pc2 1] top
+
+# both sides tie the sink sources' track, kept wide, to the upper rails
+stub VSS -134 80.6
+stub VSS 134 80.6
+track VSS -0.9 1.2
+track ICB 9.8
+track N 10.5
+track nX 11.2
+track nY 11.9
+track nN1 12.6
+track ICX 13.3
+track ICY 14.0
+
+# dac and reference units
+# two halves about x = 0; U0 and one XMR finger take the inner ends, dummies the outer ones
+device dacl sg13_hv_nmos 6 9 12 -57.67 41.255
+gate_strap dacl 2 12
+gate IREF dacl 6
+gate VSS dacl 1
+sd VSS dacl 0 1 3 5 7 9 11
+sd nA3 dacl 2 8
+sd nA2 dacl 4
+sd nA dacl 6
+sd nA1 dacl 10
+sd nA0 dacl 12
+body VSS dacl [gx dacl 1] bot
+device dacr sg13_hv_nmos 6 9 10 48.29 41.255
+gate_strap dacr 1 9
+gate IREF dacr 5
+gate VSS dacr 10
+sd VSS dacr 1 3 5 7 9 10
+sd nA dacr 0 4
+sd nA3 dacr 2 8
+sd nA2 dacr 6
+body VSS dacr [gx dacr 10] bot
+
+stub SUM2 0 52.05
+stub VCN -6.08 52.75
+stub VDD 99.15 55.2
+stub VSS -134 36.55
+stub VSS 134 36.55
+track SUM 32.0
+track nP2 32.7
+track ICR 33.4
+track SUM2 34.1
+track VCN 34.8
+track VDD 35.65 0.6
+track VSS 36.55 0.6
+
+# unit cascodes
+foreach {name nf x in out gj bj} {
+    xmcr 5 -10.77 nA IREF 3 1  xmc3 8 10.77 nA3 nB3 4 1  xmc2 4 -29.53 nA2 nB2 2 1
+    xmc1 2 27.45 nA1 nB1 1 2  xmc0 1 32.3 nA0 nB0 1 1  xmcib1 10 -48.29 nIB1 IB1 5 1
+    xmcib2 10 48.29 nIB2 IB2 6 10  xmcib3 5 -67.05 nIB3 IB3 3 1
+} {
+    device $name sg13_hv_nmos 4 1 $nf $x 58.805
+    gate_strap $name 1 $nf
+    gate VC $name $gj
+    for {set i 0} {$i <= $nf} {incr i} { sd [expr {$i % 2 ? $out : $in}] $name $i }
+    body VSS $name [gx $name $bj] bot
+}
+
+# dac switches
+device sw3 sg13_hv_nmos 2 1 1 -91.35 57.805
+device sw12 sg13_hv_nmos 2 1 2 -86.5 57.805
+device sw0 sg13_hv_nmos 2 1 2 -80.96 57.805
+gate D3 sw3 1
+gate D1 sw12 1
+gate D2 sw12 2
+gate D0 sw0 1
+gate CLR sw0 2
+sd nB3 sw3 0
+sd nB1 sw12 0
+sd nB2 sw12 2
+sd nB0 sw0 0 2
+foreach name {sw3 sw12 sw0} {
+    sd SUM2 $name 1
+    body VSS $name [gx $name 1] bot
+}
+
+# code-0 clamp
+device pr sg13_hv_pmos 1 0.4 3 -106.4 57.305
+device nr sg13_hv_nmos 1 0.45 3 -101.17 57.305
+foreach name {pr nr} {
+    gate_high D3 $name 1
+    gate_high D2 $name 2
+    gate_high D1 $name 3
+    sd CLR $name 3
+}
+sd VDD pr 0
+body VDD pr [sx pr 0] bot
+sd VSS nr 0 2
+sd CLR nr 1
+body VSS nr [sx nr 0] bot
+
+# cascode bias
+device xmvc sg13_hv_nmos 1.4 10 1 67.05 57.505
+gate VC xmvc 1
+sd VC xmvc 0
+sd VSS xmvc 1
+body VSS xmvc [gx xmvc 1] bot
+device pb sg13_hv_pmos 4 4 2 85.81 58.805
+gate_strap pb 1 2
+gate PB pb 2
+sd VC pb 0
+sd VDD pb 1
+sd PB pb 2
+body VDD pb [gx pb 1] bot
+device pb3 sg13_hv_pmos 4 4 1 96.96 58.805
+gate PB pb3 1
+sd VCN pb3 0
+sd VDD pb3 1
+body VDD pb3 [gx pb3 1] bot
+device xmvcn sg13_hv_nmos 0.55 11 1 107.62 57.08
+gate VCN xmvcn 1
+sd VCN xmvcn 0
+sd VSS xmvcn 1
+body VSS xmvcn [sx xmvcn 1] bot
+
+stub IREF 3.5 71.5
+stub SUM2 0 52.05
+stub VCN -6.08 52.75
+stub VDD 99.15 55.2
+stub VSS -134 54.3
+stub VSS 134 54.3
+track IREF 45.75
+track nA 46.45
+track nA0 47.15
+track nA1 47.85
+track nA2 48.55
+track nA3 49.25
+track IB1 49.95
+track IB2 50.65
+track IB3 51.35
+track SUM2 52.05
+track VCN 52.75
+track CLR 53.45
+track VSS 54.3 0.6
+track VDD 55.2 0.6
+
+# fixed bias units
+# halves about x = 0 as in the dac row; XMBN and one XMIB3 finger take the inner ends
+device ibl sg13_hv_nmos 6 9 14 -67.05 76.005
+gate_strap ibl 2 14
+gate IREF ibl 7
+gate VSS ibl 1
+sd VSS ibl 0 1 3 5 7 9 11 13
+sd nIB1 ibl 2 6
+sd nIB2 ibl 4 8 10
+sd nIB3 ibl 12
+sd PB ibl 14
+body VSS ibl [gx ibl 1] top
+device ibr sg13_hv_nmos 6 9 14 67.05 76.005
+gate_strap ibr 1 13
+gate IREF ibr 8
+gate VSS ibr 14
+sd VSS ibr 1 3 5 7 9 11 13 14
+sd nIB3 ibr 0 2
+sd nIB1 ibr 4 8 12
+sd nIB2 ibr 6 10
+body VSS ibr [gx ibr 14] top
+
+stub IREF 3.5 71.5
+track nB0 62.4
+track nB1 63.1
+track nB2 63.8
+track nB3 64.5
+track VC 65.2
+track D0 65.9
+track D1 66.6
+track D2 67.3
+track D3 68.0
+track PB 68.7
+track nIB1 69.4
+track nIB2 70.1
+track nIB3 70.8
+track IREF 71.5
+stub VSS -134 80.6
+stub VSS 134 80.6
+track VSS 80.6 0.6
+finish bosvc_idac {IREF D3 D2 D1 D0 ICY ICX ICR ICB IB1 IB2 IB3 VDD VSS}
 quit -noprompt
