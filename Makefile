@@ -7,7 +7,7 @@ CORNER ?= tt
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := bosvc_ystage bosvc_yxmirror
+DRAWN := bosvc_ystage bosvc_yxmirror bosvc_idac
 
 .PHONY: all setup demo check test pytest layout ystage-lvs signoff pending sim buck transfer r8 crossings clean
 
