@@ -61,6 +61,13 @@ def thd_bench() -> dict:
     return {"thd_pct": thd(d["time"], d["elp"], 100e3, cycles=10, harmonics=10)}
 
 
+def hp_thd() -> dict:
+    """HP THD (harmonics 2 to 10 over the last four whole cycles at 2 MHz) for +-5 uA and +-2.5 uA."""
+    full, half = _data("hp_thd_5.txt"), _data("hp_thd_2p5.txt")
+    return {"thd_pct": thd(full["time"], full["ehp"], 2e6, cycles=4, harmonics=10),
+            "thd_half_pct": thd(half["time"], half["ehp"], 2e6, cycles=4, harmonics=10)}
+
+
 def _pm(a_file: str, b_file: str) -> tuple[float, float]:
     a, b = _data(a_file), _data(b_file)
     if not np.allclose(a["frequency"], b["frequency"]):
@@ -178,9 +185,9 @@ def codestep() -> dict:
             "settle_ba_us": _recovery(t, ("vl", "vh"), d, 60e-6, t[-1]) * 1e6}
 
 
-BENCHES = {"lp_ac": lp_ac, "offset": offset, "shunt": shunt, "thd": thd_bench, "zf_loop": zf_loop,
-           "ib_loop": ib_loop, "noise": noise, "startup": startup, "buck": buck, "transfer": transfer, "idac": idac,
-           "overload": overload, "codestep": codestep}
+BENCHES = {"lp_ac": lp_ac, "offset": offset, "shunt": shunt, "thd": thd_bench, "hp_thd": hp_thd,
+           "zf_loop": zf_loop, "ib_loop": ib_loop, "noise": noise, "startup": startup, "buck": buck,
+           "transfer": transfer, "idac": idac, "overload": overload, "codestep": codestep}
 
 
 def main(argv: list[str]) -> int:

@@ -1,40 +1,28 @@
-* bosvc_ibuffer: the second conveyor's regulated current buffer with a fixed unity mirror (IHP SG13G2, sg13_hv).
-*
-* Ports
-*   Y     low-impedance current input, held at VREF by the local loop; C1 brings the HP part of the
-*         input current in, no DC flows in from outside
-*   X     current output: the net current out of X is minus the signal current into Y (X sinks what
-*         enters Y); X sits at VREF +- 0.25 V on R2
-*   VREF  mid-rail reference; the amplifier's reference input (a gate: no DC)
-*   IB    bias input: the idac sinks 5 uA x T/300.15 K out of this pin into the diode MB0
-*   VDD, VSS  supply, 3.0-3.6 V
-*
-* Operation. Y is the source of the common-gate NMOS MC; the amplifier MA1-MA4 drives MC's gate g so
-* that Y = VREF. Current entering Y lowers MC's drain current one for one. MCC (gate at VDD) cascodes
-* MC so its drain does not swing. MH adds a fixed 10 uA into the mirror input m, so MC runs at 15 uA
-* (its gm sets Z_Y2) while the mirror MP1-MP4 carries 5 uA (the class-A limit for current into Y).
-* MP2/MP4 copy MC's current less MH's to X; the cascoded sink MSX/MCX takes the 5 uA back out.
-* Bias currents at 27 C (all PTAT, from IB): MB0 5, bias stack 1, amplifier 3, MC 15, X branch 5 = 29 uA.
-* Ratioed devices share one finger size per type (NMOS 4 um/16 um, PMOS 4 um/8 um: 1 uA a finger at 27 C),
-* so the ratios hold without width effects.
-* Loop: the amplifier's output g is the dominant pole; the Y-node pole (gm of MC against the ~1.3 pF
-* seen through C1) is the second; CC + RZ put a zero at 38 MHz that buys back the phase of the Y pole
-* and of the Y-to-g feed-forward through MC's gate-source capacitance. Block bench (two injections,
-* r_Y = 6.25k and 45k, tt/ss_cold/ff_hot): crossover 20-30 MHz, PM 62-80 deg, Z_Y2(1 MHz) 94-118 Ohm.
+* bosvc_ibuffer: regulated current buffer with a unity mirror (second conveyor, sg13_hv)
+* The amplifier MA1-MA4 drives the common-gate MC so that Y = VREF. Current entering Y lowers MC's
+* current one for one; MP1-MP4 copy it to X, and MSX takes the bias back out.
+* MC and both mirror sides carry 18 uA (14 uA at -40 C), three times the largest HP current into Y
+* (4.65 uA for +-5 uA in); the current is set by Z_Y2, not by clipping.
+* bias at 27 C, all PTAT from IB: MB0 5, bias stack 1, amplifier 3, MC and mirror input 18, X 18 = 45 uA
+* Ratioed devices share one finger size a type (NMOS 4 um/16 um, PMOS 4 um/8 um: 1 uA a finger at 27 C).
+* Loop: g is the dominant pole, the Y node (gm of MC against the ~1.3 pF seen through C1) the second;
+* CC + RZ put a zero at 38 MHz for the phase of the Y pole and of Y fed into g through MC's Cgs.
+* In place (ib_loop, codes 1 and 15, tt/ss_cold/ff_hot): crossover 21-32 MHz, PM 63-81 deg,
+* Z_Y2(1 MHz) 86-109 Ohm.
 .subckt bosvc_ibuffer Y X VREF IB VDD VSS
 
-* ---- bias from IB
-* IB termination: diode, 5 fingers (5 uA); its gate also biases the mirror cascodes MP3, MP4 and the helper MH
+* bias from IB
+* IB termination: diode, 5 fingers (5 uA); its gate also biases the mirror cascodes MP3, MP4
 XMB0 IB IB VDD VDD sg13_hv_pmos w=20u l=8u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* 1 finger: 1 uA into the NMOS bias stack (41 nA sigma at X, through the sinks)
+* 1 finger: 1 uA into the NMOS bias stack
 XMB1 vcn IB VDD VDD sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * stacked diode, 1 finger of 4 um/1 um: VCN = VBN + Vgs; MCY, MCX run at its current density, so the
 * sinks MSY, MSX sit at Vds = VBN like MN0 (no systematic ratio error)
 XMN0C vcn vcn vbn VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* NMOS bias diode, 1 finger (1 uA); its mismatch moves all sinks and so X by 10 uA x 0.55 % (55 nA sigma)
+* NMOS bias diode, 1 finger (1 uA); it moves the Y and X sinks alike, which cancels at X
 XMN0 vbn vbn VSS VSS sg13_hv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ---- regulation amplifier: NMOS pair (Y, VREF), PMOS mirror load, output g
+* regulation amplifier: NMOS pair (Y, VREF), PMOS mirror load, output g
 * tail: 3 fingers (3 uA)
 XMT tl vbn VSS VSS sg13_hv_nmos w=12u l=16u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 * input pair, 1.5 uA each: weak inversion (gm 40 uS), L = 1 um keeps the gate-drain capacitance of MA1
@@ -50,29 +38,30 @@ XMA4 g d2 VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.
 XCC gz VSS cap_cmim w=8.33u l=8.33u
 XRZ g gz VSS rppd w=1u l=153.8u b=0
 
-* ---- common-gate device: 15 uA in weak inversion (gm 319 uS at tt, gm/Id 21 /V); W = 30 um keeps its
-* gate-source capacitance (Y fed forward into g) small; body at VSS (gmb adds to Y's conductance)
+* common-gate device: 18 uA in weak inversion (gm 364 uS at tt, gm/Id 20 /V); 16 uA left Z_Y2 at
+* 118 Ohm in ss_cold; W = 30 um keeps its gate-source capacitance (Y fed forward into g) small; body at
+* VSS (gmb adds to Y's conductance)
 XMC k g Y VSS sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-* cascode, gate at VDD: holds MC's drain k still, so MC's gate-drain overlap neither Miller-loads g nor feeds
-* Y forward into g (a first cut without it, MC 80 um wide, had MC's gain of ~9 to m and a right-half-plane
-* zero near 9 MHz);
-* k = VDD - Vgs(MCC) sits 0.46-0.85 V above Y over the corners, Vds(MCC) 0.23-0.32 V
-XMCC m VDD k VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* Y bias sink: 15 fingers (15 uA), cascoded so its Vds matches MN0's
-XMSY ny vbn VSS VSS sg13_hv_nmos w=60u l=16u ng=15 as=12p ad=12p ps=70u pd=70u
-XMCY Y vcn ny VSS sg13_hv_nmos w=60u l=1u ng=15 as=12p ad=12p ps=70u pd=70u
-* helper: 10 fingers (10 uA) into the mirror input m
-XMH m IB VDD VDD sg13_hv_pmos w=40u l=8u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+* cascode, gate at VDD: holds MC's drain k still, so MC's gate-drain overlap neither Miller-loads g nor
+* feeds Y forward into g (a first cut without it had MC's gain of ~9 to m and a right-half-plane zero
+* near 9 MHz); L = 1 um raises its Vgs so that m, one mirror Vsg below VDD, leaves it 0.09-0.11 V above
+* saturation (0.02 V at L = 0.45 um and 15 uA); Vds(MC) 0.34-0.68 V over the corners
+XMCC m VDD k VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* Y bias sink: 18 fingers (18 uA), cascoded so its Vds matches MN0's
+XMSY ny vbn VSS VSS sg13_hv_nmos w=72u l=16u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
+XMCY Y vcn ny VSS sg13_hv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
 
-* ---- unity PMOS mirror, wide-swing cascode: gates of MP1, MP2 at m, cascodes at IB (Vsd(MP1) 0.24-0.31 V)
-* MP1, MP2: 5 uA in weak inversion (gm 60 uS): the mirror's poles stay above 10 MHz (Y-to-X gain
-* 1.01 at 2 MHz in the block bench); WL 80 um2 each: 30 nA sigma each at X
+* unity PMOS mirror, cascodes at IB: Vsd(MP1) = Vsg(MB0) - Vsg(MP3) = 0.13-0.22 V, 30-55 mV below
+* saturation, the same for MP1 and MP2 through the matched cascodes. Kept there on purpose: the diode's
+* I-V is nearly linear at the edge of triode, so m's capacitive current adds no HD2 at 2 MHz (X2 THD
+* 1.28 % against 1.58 % in MC's current, ss_cold); saturated by 120 um cascodes, 1.61 %.
+* WL 80 um2 each; X2 offset sigma 100 nA (40 samples, tt; 68 nA with the 5 uA mirror)
 XMP1 s1 m VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMP3 m IB s1 VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMP2 s2 m VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMP4 X IB s2 VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
-* ---- X bias-cancel sink: 5 fingers (5 uA), cascoded for output resistance
-XMSX nx vbn VSS VSS sg13_hv_nmos w=20u l=16u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-XMCX X vcn nx VSS sg13_hv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+* X bias-cancel sink: 18 fingers (18 uA), cascoded for output resistance
+XMSX nx vbn VSS VSS sg13_hv_nmos w=72u l=16u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
+XMCX X vcn nx VSS sg13_hv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
 .ends bosvc_ibuffer

@@ -176,3 +176,29 @@ def test_transfer_takes_the_worse_code_in_either_order(tmp_path, monkeypatch, ba
     assert figures["lp_dev_db"] == pytest.approx(0.5, abs=1e-6)
     assert figures["hp_dev_db"] == pytest.approx(0.0, abs=1e-6)
     assert figures["f_ideal15_mhz"] == pytest.approx(160e-6 / (2 * math.pi * 20e-12) / 1e6)
+
+
+def hp_thd_file(folder, name, hd2, hd3, cycles=4.0):
+    """VHP - VREF sampled as the deck writes it: 1 ns steps over whole cycles at 2 MHz."""
+    t = np.arange(0, cycles / 2e6 + 0.5e-9, 1e-9)
+    w = 2 * math.pi * 2e6 * t
+    v = 0.2 * (np.sin(w) + hd2 * np.cos(2 * w) + hd3 * np.sin(3 * w)) + 0.004
+    write(folder, name, "time", t, ehp=v)
+
+
+def test_hp_thd_known_harmonics_and_the_row_reads_the_full_amplitude(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    hp_thd_file(tmp_path, "hp_thd_5.txt", 0.03, 0.01)
+    hp_thd_file(tmp_path, "hp_thd_2p5.txt", 0.01, 0.0)
+    figures = post.hp_thd()
+    assert figures["thd_pct"] == pytest.approx(100 * math.sqrt(0.03 ** 2 + 0.01 ** 2), rel=1e-3)
+    assert figures["thd_half_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("short,missing", [("hp_thd_5.txt", None), (None, "hp_thd_2p5.txt")])
+def test_hp_thd_short_or_missing_record_fails(tmp_path, monkeypatch, short, missing):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name in ("hp_thd_5.txt", "hp_thd_2p5.txt"):
+        if name != missing:
+            hp_thd_file(tmp_path, name, 0.02, 0.0, cycles=3.5 if name == short else 4.0)
+    assert post.main(["hp_thd"]) == 1

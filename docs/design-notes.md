@@ -37,6 +37,34 @@ in-place figures from `signoff sim signoff/bosvc.toml BENCH --corner CORNER` or 
 - A 2 uA bias stack took 40 uA at ff_hot. Fix: 1 uA stack: 38.6 uA.
 - PMOS bias fingers at L = 4 um left 66 nA at X at ff_hot (drain-voltage difference). Fix: L = 8 um.
 
+## Regulated current buffer (bosvc_ibuffer), in place: HP clipping (review F2)
+- **The HP path clipped inside the input range.** Cause: a helper source fed 10 of MC's 15 uA into
+  the mirror input, so the class-A mirror carried 5 uA x T/300 K (3.9 uA at -40 C) against a peak of
+  4.3 uA into Y2 at 2 MHz, and MP1's current fell to 31 nA at the peak. hp_thd (code 15, +-5 uA at
+  2 MHz) read 8.42 % at ss_cold, 4.13 % at tt and 2.95 % at ff_hot. Fix: the helper is removed, and
+  MC, the mirror and the X sink each carry 18 uA (14 uA at -40 C). hp_thd now reads 1.35 % at
+  ss_cold, 0.62 % at tt and 0.81 % at ff_hot (0.30-0.42 % at +-2.5 uA). Attempts, with VHP THD at
+  ss_cold:
+  - helper halved, mirror at 10 uA (7.8 uA at -40 C): 2.37 %. The mirror input's Vsg follows the log
+    of its current, and the capacitive current of that node adds HD2.
+  - no helper, mirror at MC's 15 uA, devices unchanged: 1.64 %, but Z_Y2(1 MHz) was 120.8 Ohm at
+    ss_cold (budget 120) and MCC sat 23 mV from saturation.
+  - at 15 uA, MP1 to MP4 three times wider (the old current density): 2.47 %. Cascodes 60 or 120 um
+    wide, which saturate MP1: 1.9 %. Mirror of 60 um/1 um: 2.02 %, with twice the X2 offset.
+  - MC at 16 uA: Z_Y2 117.8 Ohm at ss_cold, too little margin. 18 uA gives 108.9 Ohm.
+
+  MP1 and MP2 are left 30-55 mV below saturation, with equal Vsd through the matched cascodes. There
+  the diode's I-V is close to linear, and X2 carries 1.28-1.42 % THD against 1.40-1.59 % in MC's own
+  current (the r_Y/C1 split). MCC is 1 um long so that it stays 0.09-0.11 V above saturation with m
+  one larger Vsg below VDD. The fix costs about 16 uA of supply (1.13 mW at tt), and the X2 offset
+  sigma rises from 68 to 100 nA (40 samples at tt, from a design-time bench not kept in the
+  repository). The LP offset row is unchanged (-0.189 uA). hp_gain fell from 0.98 to 0.96 and
+  transfer_hp rose from 0.26 to 0.48 dB, because the old mirror's current gain peaked at 1.017 at
+  2 MHz (its diode loop through the cascode at low gm). The new one gives 1.002.
+- **VHP's THD depends on the HP follower.** Between X2 and VHP the follower (0.23 V at 2 MHz into
+  10 pF) adds about 2 % HD2 and 1 % HD3 at ss_cold, taken as vectors. Its HD2 partly cancels that of
+  X2, so VHP reads below X2 at tt and ff_hot, and hp_thd follows any change to the follower.
+
 ## Control-current mirror (bosvc_idac), from its block bench
 - One cascode bias for every branch left the output-mirror diode 25 mV from the edge of saturation.
   Fix: a separate bias VCN for the output side.
