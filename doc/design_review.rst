@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn (findings R1 to R8), the plan and specification
+were read again for cases that no row exercised (cases C1 to C3), and the landed release 0.1
+schematic was simulated by a reader who had no part in the design (findings F1 to F3). Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Results are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 29 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - LP THD at ss_cold, first plan (IC 3, Icon 10.7 uA): class-A r_Y against C1 gives 1.0-1.4 %
+     - serious
+     - code-15 point chosen from THD at ss_cold and the ratio at ff_hot together: gm1 160 uS,
+       IC about 4, Icon(15) = 15 uA
+     - rows thd, corner_ratio, lp_corner_top at every corner
+   * - R2
+     - M1's body at VSS gives r_Y = 1/(gm + gmb): corner 1.43-1.6 MHz at ff_hot
+     - serious
+     - M1 and M2 each in an isolated p-well with the body on its own source
+     - bench ystage, own row ystage_body; planted fault ystage_body_vss
+   * - R3
+     - the source's 10 MOhm returned to ground puts 165 nA into Y: ratio 5.2-6.0 at code 1
+     - serious
+     - every bench returns the shunt to VREF and IREF's to the pin's own operating point
+     - bench shunt, own row shunt_dc
+   * - R4
+     - corner budget without C_src, the isolated p-well's junction and Z_Y2: model off by 7-10 %
+     - serious
+     - C_t = C1 + C_Y + C_src; Z_Y2(1 MHz) budgeted at 120 Ohm in the ibuffer
+     - bench ib_loop prints zy2_ohm; bench transfer, own rows transfer_lp and transfer_hp
+   * - R5
+     - lp_zt at code 1 with a 120 um2 Y-to-X mirror: mean - 3 sigma -3.0 to -3.4 %
+     - serious
+     - yxmirror devices 240 um2 each
+     - row lp_zt, codes 1 and 15, 40 samples
+   * - R6
+     - offset budget without the follower's offset and the bench shunts: 0.6 uA
+     - serious
+     - follower sigma Vos at most 3 mV; bench sources as for R3
+     - rows offset and offset_stretch, 40 samples
+   * - R7
+     - HP function row as a peak-to-peak ratio at code 15 read 0.57-0.63 against 0.6
+     - serious
+     - the row takes the gain at the ripple fundamental at code 4, R2 from a twin rppd
+     - bench buck, row function at every corner
+   * - R8
+     - 1 uA DC at codes 1-4 cuts M1 off, and DC moves g_Y (-28 % at code 4 with 1 uA)
+     - serious
+     - the input range is stated per code with its DC; buck runs inside it
+     - benches overload and codestep outside CI (make r8)
+   * - C1
+     - swapped code pins in the control-current mirror, or a broken code-0 clamp, pass every
+       row (the benches use codes 1, 4 and 15)
+     - moderate
+     - a bench of the mirror alone at codes 0 to 15
+     - bench idac, own rows idac_code and idac_clamp; planted fault idac_swapped_bits
+   * - C2
+     - the VREF port note gave only the replica current, not R1's and R2's signal current
+     - minor
+     - the port table gives Icon/4 - I_in both ways and the host's impedance
+     - none (port table)
+   * - C3
+     - the sensed current's DC retunes the corner, and the corner benches had none
+     - moderate
+     - the DC share of Icon is rated from -0.05 to +0.4
+     - bench lp_dc, own rows lp_corner_top_dc and corner_ratio_dc
+   * - F1
+     - 50 mV at 2 MHz on VDD, code 4, tt: 16.7 mV on VLP - VREF and 13.7 mV on VHP - VREF;
+       with the buck's ripple hp_gain spans 0.60-1.35 with the ripple's phase at ss_cold
+     - serious
+     - the follower's output stage is referred to VSS (PMOS input pair, NMOS mirror, NMOS
+       common-source output, Miller capacitor), so the output device's gate drive no longer
+       carries the supply ripple
+     - bench buck_psr with 20 mV at 2 MHz on VDD at four phases, own rows function_psr and
+       function_typ_psr at every corner; bench psr prints the rejection at 2 MHz and the 50 mV case
+   * - F2
+     - +-5 uA at 2 MHz, code 15: VHP THD 8.5 % at ss_cold, about 10 % compression where current
+       enters Y2 (the mirror carried 3.9 uA at -40 C against a 4.25 uA peak)
+     - serious
+     - the ibuffer's common-gate device, mirror and X sink carry 18 uA (14 uA at -40 C), with no
+       helper source
+     - bench hp_thd, own row hp_thd (at most 3 %) at every corner; HP THD at 5 uApp printed
+   * - F3
+     - corner_ratio_dc at ss_cold, x = -0.05: 6.34, 6.21 with 300 fF more on X1, below 6 near
+       550 fF
+     - moderate
+     - X1's drawn wiring kept short (metal3 from the mirror's output to the follower's input)
+     - the rows run on the extracted core; X1's extracted capacitance in the README
