@@ -9,12 +9,16 @@
 * - VLP, VHP: 10 pF each, an ADC's sampling input.
 * - Twin rppd resistors of R1's and R2's size, biased at VREF + 0.1 V, give their own values:
 *   r_twin = 0.1 V / i(vtw1), i(vtw2).
+* - VDD pin: vdd, plus a sine of {vrip} (peak) at 2 MHz and {phase} degrees where a deck or a row
+*   sets vrip (a buck's ripple on the IP's supply alone); 0 V otherwise.
 * IREF, VREF and the D pins follow vdd, so a supply ramp ramps them all.
 
 .include benches/iref.inc
 
-* the IP
-Xdut vdd 0 vref iref iin d3 d2 d1 d0 vlp vhp bosvc
+* the IP, on its own supply pin
+.param vrip=0 phase=0
+Vrip vddip vdd sin(0 {vrip} 2meg 0 0 {phase})
+Xdut vddip 0 vref iref iin d3 d2 d1 d0 vlp vhp bosvc
 
 * VREF: host buffer at vdd/2 behind 100 Ohm
 Evref vrefs 0 vdd 0 0.5

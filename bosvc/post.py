@@ -16,7 +16,7 @@ import numpy as np
 
 from . import ideal
 from .measure import (MeasureError, buck_figures, corner_3db, loop_gain, offset_current, phase_margin,
-                      read_wrdata, settle_time, thd, unity_feedback_loop, window_mean)
+                      read_wrdata, ripple_db, settle_time, thd, unity_feedback_loop, window_mean)
 
 
 def _folder() -> Path:
@@ -104,11 +104,27 @@ def startup() -> dict:
     return {"settle_us": max(times) * 1e6, "settle_lp_us": times[0] * 1e6, "settle_hp_us": times[1] * 1e6}
 
 
-def buck() -> dict:
-    d = _data("buck.txt")
+def _buck(name: str) -> dict:
+    d = _data(name)
     r1, r2 = float(np.median(d["r1"])), float(np.median(d["r2"]))
     err, gain = buck_figures(d["time"], d["elp"], d["ehp"], d["ipin"], r1, r2, 2e6, periods=10)
     return {"lp_err_ua": err * 1e6, "hp_gain": gain}
+
+
+def buck() -> dict:
+    return _buck("buck.txt")
+
+
+def psr() -> dict:
+    """Each output's (and X1's, X2's) ripple over the VDD pin's at 2 MHz with no input (dB), and
+    the buck figures with the same ripple at four phases: the extremes of hp_gain, the worst lp_err."""
+    d = _data("psr.txt")
+    out = {f"psr_{node}_db": ripple_db(d["time"], d[f"e{node}"], d["esup"], 2e6, cycles=10)
+           for node in ("lp", "hp", "x1", "x2")}
+    runs = [_buck(f"buck50_{deg}.txt") for deg in (0, 90, 180, 270)]
+    gains = [run["hp_gain"] for run in runs]
+    return out | {"hp_gain50_min": min(gains), "hp_gain50_max": max(gains),
+                  "lp_err50_ua": max(run["lp_err_ua"] for run in runs)}
 
 
 def transfer() -> dict:
@@ -179,7 +195,7 @@ def codestep() -> dict:
 
 
 BENCHES = {"lp_ac": lp_ac, "offset": offset, "shunt": shunt, "thd": thd_bench, "zf_loop": zf_loop,
-           "ib_loop": ib_loop, "noise": noise, "startup": startup, "buck": buck, "transfer": transfer, "idac": idac,
+           "ib_loop": ib_loop, "noise": noise, "startup": startup, "buck": buck, "psr": psr, "transfer": transfer, "idac": idac,
            "overload": overload, "codestep": codestep}
 
 

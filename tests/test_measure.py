@@ -7,7 +7,7 @@ import pytest
 
 from bosvc import ideal
 from bosvc.measure import (MeasureError, buck_figures, corner_3db, fourier, loop_gain, offset_current,
-                           phase_margin, read_wrdata, settle_time, thd, unity_feedback_loop, window_mean)
+                           phase_margin, read_wrdata, ripple_db, settle_time, thd, unity_feedback_loop, window_mean)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -176,6 +176,36 @@ def test_fourier_amplitude_and_phase():
     c = fourier(t, v, 2e6, 2e6, 10)
     assert abs(c) == pytest.approx(3e-6, rel=1e-3)
     assert np.angle(c) == pytest.approx(-0.3, abs=1e-3)
+
+
+def ripple_record(out_mv, supply_mv=50.0, other_mv=0.0):
+    """VDD ripple at 2 MHz, the output's at 2 MHz and 90 degrees away, plus a tone at 4 MHz on the
+    output that the figure must ignore; 12 periods."""
+    t = np.linspace(0, 6e-6, 6001)
+    w = 2 * math.pi * 2e6 * t
+    supply = supply_mv * 1e-3 * np.sin(w) + 1.65
+    out = out_mv * 1e-3 * np.cos(w) + other_mv * 1e-3 * np.sin(2 * w) - 0.3e-3
+    return t, out, supply
+
+
+def test_ripple_db_known_ratio():
+    t, out, supply = ripple_record(out_mv=16.7, other_mv=5.0)
+    assert ripple_db(t, out, supply, 2e6, cycles=10) == pytest.approx(20 * math.log10(16.7 / 50), abs=1e-3)
+    t, out, supply = ripple_record(out_mv=1.0)
+    assert ripple_db(t, out, supply, 2e6, cycles=10) == pytest.approx(-33.979, abs=1e-3)
+    # output and supply swapped: the sign flips
+    assert ripple_db(t, supply, out, 2e6, cycles=10) == pytest.approx(33.979, abs=1e-3)
+
+
+def test_ripple_db_fails_without_ripple_or_record():
+    t, out, supply = ripple_record(out_mv=1.0, supply_mv=0.0)
+    with pytest.raises(MeasureError):
+        ripple_db(t, out, supply, 2e6, cycles=10)
+    t, out, supply = ripple_record(out_mv=0.0)
+    with pytest.raises(MeasureError):
+        ripple_db(t, np.zeros_like(t), supply, 2e6, cycles=10)
+    with pytest.raises(MeasureError):
+        ripple_db(t, out, supply, 2e6, cycles=20)
 
 
 # ---- averages, offset, settling -----------------------------------------------------------------

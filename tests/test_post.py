@@ -176,3 +176,46 @@ def test_transfer_takes_the_worse_code_in_either_order(tmp_path, monkeypatch, ba
     assert figures["lp_dev_db"] == pytest.approx(0.5, abs=1e-6)
     assert figures["hp_dev_db"] == pytest.approx(0.0, abs=1e-6)
     assert figures["f_ideal15_mhz"] == pytest.approx(160e-6 / (2 * math.pi * 20e-12) / 1e6)
+
+
+def buck_file(folder, name, hp_gain, lp_error=0.0, r=50e3):
+    """A buck record as the decks write it: 2 uApp triangle at 2 MHz on 1 uA, and outputs with a
+    known hp_gain and LP error."""
+    t = np.linspace(0, 20e-6, 20001)
+    phase = (t * 2e6) % 1
+    i_pin = 2e-6 * np.where(phase < 0.5, 2 * phase, 2 - 2 * phase)
+    fundamental = 2 * np.mean(i_pin[-10000:] * np.exp(-2j * math.pi * 2e6 * t[-10000:]))
+    ehp = -hp_gain * r * abs(fundamental) * np.cos(2 * math.pi * 2e6 * t + np.angle(fundamental))
+    elp = -r * (1e-6 - lp_error) * np.ones_like(t)
+    write(folder, name, "time", t, elp=elp, ehp=ehp, ipin=i_pin, r1=np.full_like(t, r), r2=np.full_like(t, r))
+
+
+def psr_files(folder, gains, errors=(0.0, 0.0, 0.0, 0.0)):
+    t = np.linspace(0, 20e-6, 20001)
+    w = 2 * math.pi * 2e6 * t
+    write(folder, "psr.txt", "time", t, elp=1e-3 * np.sin(w), ehp=5e-3 * np.cos(w), ex1=0.5e-3 * np.sin(w),
+          ex2=50e-3 * np.sin(w + 1), esup=50e-3 * np.sin(w))
+    for deg, gain, error in zip((0, 90, 180, 270), gains, errors):
+        buck_file(folder, f"buck50_{deg}.txt", gain, error)
+
+
+@pytest.mark.parametrize("gains", [(0.9, 1.02, 0.95, 0.8), (0.8, 0.95, 1.02, 0.9)])
+def test_psr_rejection_and_gain_extremes_in_either_order(tmp_path, monkeypatch, gains):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    psr_files(tmp_path, gains, errors=(0.0, 0.2e-6, 0.0, 0.05e-6))
+    figures = post.psr()
+    assert figures["psr_lp_db"] == pytest.approx(-33.979, abs=0.01)
+    assert figures["psr_hp_db"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["psr_x1_db"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["psr_x2_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["hp_gain50_min"] == pytest.approx(0.8, rel=2e-3)
+    assert figures["hp_gain50_max"] == pytest.approx(1.02, rel=2e-3)
+    assert figures["lp_err50_ua"] == pytest.approx(0.2, rel=2e-3)
+
+
+def test_psr_missing_phase_fails_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    psr_files(tmp_path, (0.9, 0.9, 0.9, 0.9))
+    (tmp_path / "buck50_180.txt").unlink()
+    assert post.main(["psr"]) == 1
+    assert "=" not in capsys.readouterr().out

@@ -19,14 +19,43 @@ in-place figures from `signoff sim signoff/bosvc.toml BENCH --corner CORNER` or 
   M3 and M4 still see equal Vsd through the matched cascodes), Vsd(M3c) 0.52-0.80 V (block run with
   ideal bias sources at the three corners).
 
-## Z follower (bosvc_zfollower), from its block bench
+## Z follower (bosvc_zfollower)
+- **Supply ripple reached both outputs (review F1).** With 50 mV at 2 MHz on the VDD pin alone (zero
+  input, code 4, tt) VLP carried 16.7 mV (-9.5 dB) and VHP 13.7 mV (-11.2 dB), against -27.9 and
+  -30.7 dB at X1 and X2; with the buck's sensed current hp_gain spanned 0.63-1.32 over the ripple's
+  phase at tt (bench psr, 50 mV). Cause: the output device was a PMOS with its source on VDD, and the
+  Miller capacitor tied its gate n1 to OUT above the dominant pole, so the ripple stood whole on its
+  Vsg. Fix: an output stage referred to VSS. A PMOS pair (body on its tail, in its own n-well)
+  drives an NMOS mirror, and an NMOS common-source device against a PMOS source is Miller-compensated
+  from n1 to OUT; the tail and the output source take their gate from the IB diode, which follows
+  VDD. The follower's own rejection at 2 MHz is now -64 to -67 dB (block bench, tt, ss_cold,
+  ff_hot, ff cold). In place each output carries what its X node carries: VLP -29.4 to -30.7 dB
+  and VHP -27.9 to -32.3 dB, hp_gain 0.93-1.03 with 50 mV (bench psr, locked corners), and
+  0.94-1.01 with 20 mV at the locked corners and the crossings (rows function_ripple and
+  function_ripple_lp).
+- Attempts for F1. (1) Pair 24/2 um, mirror 8/4 um, 2.4 pF: -61 dB, but unity gain only 4.2-5.1 MHz
+  and a systematic offset of -0.6 to -1.7 mV (the mirror in strong inversion left n1 0.25 V below its
+  diode). (2) Pair 48/2 um on a 20 uA tail (gm1 100 uS), mirror 24/4 um, 2.17 pF: offset -0.2 to
+  -0.55 mV, but the follower was faster in place than the one it replaced (6.2-7.3 MHz against
+  5.2-7.0) and lifted the code-15 LP corner: lp_corner_top_dc read 1.407 MHz at the ff cold crossing
+  (x = -0.05; limit 1.4, 1.394 with the old follower). (3) 2.65 pF: 1.393 MHz there. Its larger phase
+  margin lifts the corner less at the slow end, so the ratio at ss_cold is 0.03 below the old
+  follower's (6.39, and 6.32 at x = -0.05).
+- The ripple left on the outputs (about -30 dB) is X1's and X2's, from the other blocks. An .ac with
+  both followers on a clean supply moves the outputs by 0.3-0.7 dB; with idac, ystage, yxmirror and
+  ibuffer on a clean supply and the followers on the rippling one, VLP falls to -52 to -53 dB and
+  VHP to -47 to -49 dB (tt, ss_cold).
+- Still over budget at ff_hot: 146 uA a follower against 120 (PTAT bias, x1.33 at 125 C); the power
+  row, at tt, holds with 1.06 mW for the whole IP.
+
+First design (NMOS pair, PMOS output; replaced for F1), from its block bench:
 - Phase margin 58.4 deg at ff_hot in the first cut: the nulling resistor (1.3 kOhm) sat near 1/gm of
   the output device and added no phase. Fix: 80 uA output, the output device at 0.4 um, 2.9 kOhm.
 - Noise 31.5 nV/rtHz at tt: a longer mirror reached 28.6 but moved the offset to 0.9 mV. Fix: tail
   13.75 uA and pair 24 um wide, with the mirror scaled to match.
-- Still over its budget at ff_hot: supply current 150 uA against 120 (the bias is PTAT, x1.33 at
-  125 C; the power row, at tt, holds with 1.07 mW for the whole IP), and input noise 31.8 nV/rtHz
-  against an aim of 30 (0.64 pA/rtHz through R1, inside the IP's noise row).
+- Still over its budget at ff_hot: supply current 150 uA against 120, and input noise 31.8 nV/rtHz
+  against an aim of 30 (0.64 pA/rtHz through R1). The new follower gives 25.8-30.5 nV/rtHz at
+  100 kHz (block bench, tt to ff_hot), 0.52-0.61 pA/rtHz through R1.
 
 ## Regulated current buffer (bosvc_ibuffer), from its block bench
 - First cut (wide common-gate device, no cascode): PM 47 deg, GM 5 dB; the common-gate device's
