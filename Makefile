@@ -1,13 +1,14 @@
 # bosvc: the targets. `make test` is the project's test command (what CI runs).
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := bosvc_ystage bosvc_yxmirror bosvc_idac
+DRAWN := bosvc_ystage bosvc_yxmirror bosvc_idac bosvc_zfollower
 
 .PHONY: all setup demo check test pytest layout ystage-lvs signoff pending sim buck transfer r8 crossings clean
 
@@ -35,6 +36,7 @@ pytest:
 layout:
 	mkdir -p build
 	$(MAGIC) layout/core.tcl > build/layout.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/layout/bosvc_zfollower.gds
 	$(MAGIC) layout/extract.tcl > build/extract.log 2>&1
 	@for c in $(DRAWN); do test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds (see build/layout.log)"; exit 1; }; done
 	@test -s build/layout/bosvc_ystage.extracted.spice || { echo "layout: no extracted bosvc_ystage (see build/extract.log)"; exit 1; }

@@ -254,6 +254,105 @@ track VDD -6.4
 track VSS -7.1
 finish bosvc_ystage {Y D R VREF VDD VSS}
 
+# a dummy's gate pad j tied in metal2 to its contact stripe i
+proc tie {name j i} {
+    set x [sx $name $i]
+    set g [gx $name $j]
+    set y [gate_y $name]
+    via1 $g $y
+    rect m2 [expr {min($x, $g) - 0.1}] [expr {$y - 0.1}] [expr {max($x, $g) + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.1}] [stripe_top $name] [expr {$x + 0.1}] $y
+}
+
+# a common-centroid pair in one device of 4k + 2 fingers: drains A BB AA .. BB A between shared
+# sources, a dummy on A beyond each end; with ga equal to gb (a diode mirror, ga on A) one strap
+proc abba {name da db s ga gb} {
+    set nf [dv $name nf]
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i % 2 == 0 && $i > 0 && $i < $nf} {
+            sd $s $name $i
+        } elseif {$i % 4 == 3} {
+            sd $db $name $i
+        } else {
+            sd $da $name $i
+        }
+    }
+    if {$ga eq $gb} {
+        gate_strap $name 1 $nf
+        gate $ga $name [expr {$nf / 2}]
+        return
+    }
+    gate $ga $name 2
+    gate $ga $name [expr {$nf - 1}]
+    for {set j 3} {$j < $nf - 1} {incr j 4} {
+        gate_strap $name $j [expr {$j + 1}]
+        gate $gb $name $j
+        if {$j + 3 < $nf - 1} {
+            gate_strap $name [expr {$j + 2}] [expr {$j + 3}]
+            gate $ga $name [expr {$j + 2}]
+        }
+    }
+    tie $name 1 0
+    tie $name $nf $nf
+}
+
+# a straight rppd centred at x y, its guard ring kept as the body tie; with vias 0 the generator
+# leaves each head a 0.16 um strip of metal1, so it is widened over the head
+proc resistor {name w l x y} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 vias 0]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    dict set ::dev $name [dict create type rppd x $x y $y w $w l $l \
+        rx [expr {$w / 2.0 + 0.64}] ry [expr {$l / 2.0 + 1.07}]]
+    foreach side {top bot} {
+        set h [head_y $name $side]
+        rect m1 [expr {$x - $w / 2.0 + 0.02}] [expr {$h - 0.18}] [expr {$x + $w / 2.0 - 0.02}] [expr {$h + 0.18}]
+    }
+}
+proc head_y {name side} { expr {[dv $name y] + ($side eq "top" ? 1 : -1) * ([dv $name l] / 2.0 + 0.28)} }
+proc head {net name side} {
+    via1 [dv $name x] [head_y $name $side]
+    stub $net [dv $name x] [head_y $name $side]
+}
+
+# a cap_cmim centred at x y: bottom plate Metal5, top plate TopMetal1
+proc mim {name w l x y} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l wmax $w lmax $l]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    dict set ::dev $name [dict create type cap_cmim x $x y $y w $w l $l]
+}
+
+# metal3 up to metal5
+proc via34 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m4 [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
+    rect m5 [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# the plates reached from the net's last track, beside the cap's left edge: the bottom plate by a
+# Metal5 tab, the top plate by TopMetal1 out onto a Metal5 island 1 um clear of the bottom plate
+proc plate {net name side} {
+    lassign [dict get $::tracks $net] x0 x1 y
+    set e [expr {[dv $name x] - [dv $name w] / 2.0 - 0.6}]
+    if {$side eq "bot"} {
+        set x [expr {$e - 0.8}]
+        rect m5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$e + 0.6}] [expr {$y + 0.4}]
+    } else {
+        set c [expr {$e - 1.82}]
+        set x [expr {$c - 0.4}]
+        rect m5 [expr {$c - 0.82}] [expr {$y - 0.82}] [expr {$c + 0.82}] [expr {$y + 0.82}]
+        rect m6 [expr {$c - 0.3}] [expr {$y - 0.82}] [expr {$e + 1.8}] [expr {$y + 0.82}]
+        rect via5 [expr {$c + 0.1}] [expr {$y - 0.31}] [expr {$c + 0.72}] [expr {$y + 0.31}]
+    }
+    rect m3 $x1 [expr {$y - 0.19}] $x [expr {$y + 0.19}]
+    via34 $x $y
+}
+
 # bosvc_yxmirror: M3/M4 in one row (drains A B B A, sources at the ends, a dummy each end),
 # cascodes and the bias diode in the row above
 begin bosvc_yxmirror
@@ -527,4 +626,74 @@ stub VSS -134 80.6
 stub VSS 134 80.6
 track VSS 80.6 0.6
 finish bosvc_idac {IREF D3 D2 D1 D0 ICY ICX ICR ICB IB1 IB2 IB3 VDD VSS}
+
+# bosvc_zfollower: bottom row the nmos mirror and the output device, then the pmos input pair in its
+# own n-well, then the pmos bias row; the nulling rppd and the miller cap at the right
+begin bosvc_zfollower
+set np 3
+set nmir 2
+set bias {OUT OUT OUT OUT tail IB tail OUT OUT OUT OUT}
+
+# mirror and output device
+# each side of the mirror (24/4 um, 3 fingers in the schematic) is drawn as 2 nmir fingers,
+# since an odd count a side has no common centroid
+device mir sg13_hv_nmos [expr {24.0 / (2 * $nmir)}] 4 [expr {4 * $nmir + 2}] 0 -1.0
+abba mir nm n1 VSS nm nm
+body VSS mir [sx mir 2] bot
+device m6 sg13_hv_nmos 8 0.45 8 [expr {[dv mir rx] + 1.0 + 8 * 0.83 / 2 + 0.59}] -2.0
+gate_strap m6 1 8
+gate_high n1 m6 4
+sd VSS m6 0 2 4 6 8
+sd OUT m6 1 3 5 7
+body VSS m6 [sx m6 0] bot
+set edge [expr {[dv m6 x] + [dv m6 rx]}]
+
+# nulling resistor and miller cap
+resistor rz 2 32 [expr {$edge + 2.9}] 16.5
+body VSS rz [expr {[dv rz x] - 1.0}] bot
+head n1 rz bot
+mim cc 42 42 [expr {$edge + 28.5}] 13.0
+
+# bottom tracks; the output drains tie up to the output track above the pair
+stub OUT [expr {$edge + 0.6}] 16.9
+track VSS -7.6 0.6
+track OUT -8.4
+plate OUT cc bot
+
+# input pair, body on tail in its own n-well
+device pair sg13_hv_pmos 8 2 [expr {4 * $np + 2}] 0 10.0
+abba pair nm n1 tail OUT IN
+body tail pair [sx pair 2] top
+track nm 3.6
+track n1 4.3
+
+# bias row: drains of IB diode, tail and output source in common centroid, one 8/2 um unit a finger
+device bias sg13_hv_pmos 8 2 [expr {2 * [llength $bias] + 2}] 0 23.0
+set nf [dv bias nf]
+gate_strap bias 2 [expr {$nf - 1}]
+gate IB bias [expr {$nf / 2}]
+gate VDD bias 1
+gate VDD bias $nf
+for {set i 0} {$i <= $nf} {incr i} {
+    if {$i % 2 || $i == 0 || $i == $nf} {
+        sd VDD bias $i
+    } else {
+        sd [lindex $bias [expr {$i / 2 - 1}]] bias $i
+    }
+}
+body VDD bias [sx bias 1] top
+
+# tracks between the pair and the bias row, and above it
+stub OUT [expr {$edge + 0.6}] 16.9
+track IN 15.5
+track tail 16.2
+track OUT 16.9
+track IB 28.4
+track VDD 29.2 0.6
+
+# resistor to the top plate
+head nz rz top
+track nz [head_y rz top]
+plate nz cc top
+finish bosvc_zfollower {IN OUT IB VDD VSS}
 quit -noprompt
