@@ -1,14 +1,14 @@
 * bosvc_zfollower: unity follower, X to Z, no level shift (LP and HP outputs)
 .subckt bosvc_zfollower IN OUT IB VDD VSS
-* pmos bias unit 8/2 um, 5 uA at 27 C: every pmos finger in the cell is one
+* every finger is 8 um wide; pmos bias unit 8/2 um at 5 uA (27 C)
 * ib diode, 2 units = 10 uA; vsg 0.94 V at tt leaves the idac sink 2.4 V
 XMB0 IB IB VDD VDD sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * tail, 4 units = 20 uA; vsd 0.36 V against vdsat 0.18 V at ss_cold with IN at 1.75 V
 XMT tail IB VDD VDD sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* output source, 16 units = 80 uA; its gate on IB follows vdd, so vdd ripple moves it only through gds and cdb
+* output source, 16 units = 80 uA; its gate on IB follows vdd, so ripple reaches OUT only through its gds and cdb
 XMS OUT IB VDD VDD sg13_hv_pmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 
-* input pair, body on tail in its own nwell: no body effect, vsg 0.91 V at ss_cold; W L 96 um2 for 0.65 mV pair sigma
+* input pair, body on tail in its own nwell: no body effect, vsg 0.89 V at ss_cold; W L 96 um2 for 0.65 mV pair sigma
 XM1 n1 IN tail tail sg13_hv_pmos w=48u l=2u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 * inverting input
 XM2 nm OUT tail tail sg13_hv_pmos w=48u l=2u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
@@ -24,6 +24,7 @@ XM6 OUT n1 VSS VSS sg13_hv_nmos w=64u l=0.45u ng=8 as=14.56p ad=12.16p ps=83.64u
 * miller compensation
 * nulling resistor 4.2 kOhm (16 squares), above 1/gm6: left-half-plane zero near the second pole
 XRZ n1 nz VSS rppd w=2u l=32u
-* 2.65 pF (42 x 42 um): unity gain gm1/Cc about 6 MHz, no faster than the old follower's, which sets the LP corner at ff cold
+* 2.65 pF (42 x 42 um), bottom plate on OUT: unity gain gm1/Cc about 6 MHz; a faster follower lifts the
+* code 15 LP corner past 1.4 MHz at ff cold
 XCC nz OUT cap_cmim w=42u l=42u
 .ends bosvc_zfollower
