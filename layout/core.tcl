@@ -398,17 +398,16 @@ finish bosvc_yxmirror {IN OUT BC VDD}
 begin bosvc_idac
 
 # output sinks and diode
-# drains X Y N N Y X, then ICB; XMB's drain is the end stripe, so the dummy beyond it is tied to ICB
-device sink sg13_hv_nmos 7.5 16 15 8.19 4.555
+# drains X Y N N Y X, then ICB at the end stripe; a dummy on ICB there would load it with its gate
+device sink sg13_hv_nmos 7.5 16 14 0.0 4.555
 gate_strap sink 2 14
 gate N sink 8
 gate VSS sink 1
-gate ICB sink 15
 sd VSS sink 0 1 3 5 7 9 11 13
 sd nX sink 2 12
 sd nY sink 4 10
 sd nN1 sink 6 8
-sd ICB sink 14 15
+sd ICB sink 14
 body VSS sink [gx sink 1] bot
 
 # sink cascodes
@@ -422,16 +421,15 @@ foreach {name out in x gj bj} {xmcx ICX nX -8.3 2 1 xmcn1 N nN1 0 4 1 xmcy ICY n
 }
 
 # pmos stacked diode and mirror
-# drains P1 P2 P2 P1, then ICR with its end dummy tied to ICR
-device pm sg13_hv_pmos 15 8 11 -80.13 23.005
+# drains P1 P2 P2 P1, then ICR at the end stripe (no dummy there, as for ICB)
+device pm sg13_hv_pmos 15 8 10 -84.32 23.005
 gate_strap pm 2 10
 gate SUM pm 5
 gate VDD pm 1
-gate ICR pm 11
 sd VDD pm 0 1 3 5 7 9
 sd SUM pm 2 8
 sd nP2 pm 4 6
-sd ICR pm 10 11
+sd ICR pm 10
 body VDD pm [gx pm 1] top
 device p1c sg13_hv_pmos 10 1 4 -26.7 20.505
 gate_strap p1c 1 4
