@@ -24,7 +24,7 @@ XM6 OUT n1 VSS VSS sg13_hv_nmos w=64u l=0.45u ng=8 as=14.56p ad=12.16p ps=83.64u
 * miller compensation
 * nulling resistor 4.2 kOhm (16 squares), above 1/gm6: left-half-plane zero near the second pole
 XRZ n1 nz VSS rppd w=2u l=32u
-* 2.65 pF (42 x 42 um), bottom plate on OUT: unity gain gm1/Cc about 6 MHz; a faster follower lifts the
+* 2.90 pF (44 x 44 um), bottom plate on OUT: unity gain gm1/Cc about 5.5 MHz; a faster follower lifts the
 * code 15 LP corner past 1.4 MHz at ff cold
-XCC nz OUT cap_cmim w=42u l=42u
+XCC nz OUT cap_cmim w=44u l=44u
 .ends bosvc_zfollower

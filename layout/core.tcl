@@ -650,7 +650,7 @@ set edge [expr {[dv m6 x] + [dv m6 rx]}]
 resistor rz 2 32 [expr {$edge + 2.9}] 16.5
 body VSS rz [expr {[dv rz x] - 1.0}] bot
 head n1 rz bot
-mim cc 42 42 [expr {$edge + 28.5}] 13.0
+mim cc 44 44 [expr {$edge + 29.5}] 13.0
 
 # bottom tracks; the output drains tie up to the output track above the pair
 stub OUT [expr {$edge + 0.6}] 16.9

@@ -150,3 +150,12 @@ First design (NMOS pair, PMOS output; replaced for F1), from its block bench:
   the simulated netlist unchanged and makes the extraction disagree with the schematic, so the run
   gives no value instead of failing the row. Fix: ystage_body_vss ties M1's p-well to VSS in the
   schematic and in the layout script alike, and its fault entry rebuilds the layout.
+- **Dummies that loaded a bias pin.** The idac's PMOS row ended in XMPR's single finger (ICR) and the
+  sink row in XMB's (ICB), each with a dummy beyond it whose terminals were all on that pin. Its
+  gate over the channel coupled ICR to the n-well (VDD) by about 200 fF, so ICR carried 2.6 uA per
+  volt of supply ripple at 2 MHz (0.14 uA/V on the schematic) and the LP output's rejection fell
+  to -7 dB (psr bench, tt). Fix: those two rows end on the pin's stripe with no dummy (their rail
+  ends keep one); -24 dB now, against -30 dB on the schematic, and every ripple row is met.
+- **LP corner at the ff cold crossing.** With the drawn core, lp_corner_top_dc read 1.402 MHz at
+  ff, 3.6 V, -40 C with x = -0.05 (limit 1.4). Fix: the follower's Miller capacitor from 2.65 to
+  2.90 pF (44 um square), 1.393 MHz there; the ratio at ss_cold, x = -0.05, falls from 6.35 to 6.30.
