@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := bosvc_ystage bosvc_yxmirror bosvc_idac bosvc_zfollower
 
-.PHONY: all setup demo check test pytest layout ystage-lvs signoff pending sim buck transfer r8 crossings clean
+.PHONY: all setup demo check test pytest layout ystage-lvs png signoff pending sim buck transfer r8 crossings clean
 
 all: test
 
@@ -53,6 +53,10 @@ ystage-lvs: layout
 	  && echo "ystage-lvs: bosvc_ystage's devices and nets match its schematic (netgen, isolbox by the extraction step)" \
 	  || { echo "ystage-lvs: FAIL, see build/layout/ystage_lvs.out"; exit 1; }
 
+# a PNG of each drawn cell for the docs (doc/layout_CELL.png), outside CI
+png: layout
+	$(PYTHON_EXE) layout/png.py $(DRAWN)
+
 signoff: pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c -j $(JOBS); done
 
@@ -61,30 +65,30 @@ pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
 # one bench at one corner while designing: make sim BENCH=lp_ac CORNER=tt
-sim:
+sim: layout
 	signoff sim signoff/bosvc.toml $(BENCH) --corner $(CORNER)
 
 # the main job: the buck bench at tt and a PNG of both outputs (doc/buck_tt.png)
-buck:
+buck: layout
 	signoff sim signoff/bosvc.toml buck --corner tt --out build/buck
 	$(PYTHON) -m bosvc.plots buck build/buck doc/buck_tt.png
 
 # the ideal V_LP and V_HP transfers against the transistors' .ac at tt (codes 15 and 4)
-transfer:
+transfer: layout
 	signoff sim signoff/bosvc.toml transfer --corner tt --out build/transfer
 	$(PYTHON) -m bosvc.plots transfer build/transfer doc/transfer_tt.png
 
 # design review R8, outside CI: overload at twice the class-A range and back, codes 4 and 15, both
 # polarities; code change 15 -> 1 -> 15; every locked corner (results in doc/design-review.md)
-r8:
+r8: layout
 	signoff sim signoff/bosvc.toml overload --corner tt,ss_cold,ff_hot --at code=4,15 --at pol=1,-1 --out build/r8 -j $(JOBS)
 	signoff sim signoff/bosvc.toml codestep --corner tt,ss_cold,ff_hot --out build/r8b -j $(JOBS)
 
 # the crossings outside CI: every bench that a row uses, at the five crossing corners of
 # signoff/crossings/corners.toml, no mismatch (results in README). The configuration is written under
 # build/ from signoff/bosvc.toml (its benches, options and own rows, less the faults).
-CROSS_BENCHES := lp_ac lp_dc thd zf_loop ib_loop startup buck idac power noise ystage transfer offset zt shunt
-crossings:
+CROSS_BENCHES := lp_ac lp_dc thd hp_thd zf_loop ib_loop startup buck buck_psr psr idac power noise ystage transfer offset zt shunt
+crossings: layout
 	mkdir -p build/cross
 	{ echo 'include = "signoff/bosvc.limits.toml"'; echo 'name = "bosvc"'; cat signoff/crossings/corners.toml; \
 	  awk '/^# ---- Planted faults/{exit} !/^include/ {print}' signoff/bosvc.toml; } > build/cross/crossings.toml

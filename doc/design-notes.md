@@ -1,9 +1,11 @@
 # bosvc design notes
 
-Each design failure met so far, with its cause and fix. Figures are from ngspice on the schematic
-(no layout yet); block-bench figures come from each block's own bench with ideal sources standing in
-for the other blocks (those benches were run while designing and are not in the repository), and
-in-place figures from `signoff sim signoff/bosvc.toml BENCH --corner CORNER` or `signoff run`.
+Each design failure met so far, with its cause and fix. Block-bench figures come from each block's
+own bench with ideal sources standing in for the other blocks (those benches were run while
+designing and are not in the repository); in-place figures come from `signoff sim
+signoff/bosvc.toml BENCH --corner CORNER` or `signoff run`. Up to the sections on the drawn core,
+the in-place figures are from the schematic; in those sections, and wherever a note says so, the
+four core cells are simulated as extracted.
 
 ## Y port (bosvc_ystage)
 - **Choice of M1 (not a failure).** A sweep of one device with PTAT current at tt, ss_cold and ff_hot
