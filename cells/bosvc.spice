@@ -24,10 +24,11 @@ XR1 X1 VREF VSS rppd w=2u l=385.5u
 XZF1 X1 VLP IB1 VDD VSS bosvc_zfollower
 * the filter capacitor: high-pass current into the second conveyor
 XC1 IIN Y2 cap_cmim w=115.47u l=115.47u
-* second conveyor: regulated current buffer, R2, follower
+* second conveyor: regulated current buffer, R2, and a follower of its own (degenerated pair, 120 uA
+* output) for THD at 2 MHz and +-0.25 V on X2
 XIB Y2 X2 VREF IB3 VDD VSS bosvc_ibuffer
 XR2 X2 VREF VSS rppd w=2u l=385.5u
-XZF2 X2 VHP IB2 VDD VSS bosvc_zfollower
+XZF2 X2 VHP IB2 VDD VSS bosvc_hpfollower
 * estimated wire loads
 XW1 IIN VSS cparasitic c=30f
 XW2 Y2 VSS cparasitic c=130f
