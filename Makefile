@@ -79,7 +79,7 @@ transfer: layout
 	$(PYTHON) -m bosvc.plots transfer build/transfer doc/transfer_tt.png
 
 # design review R8, outside CI: overload at twice the class-A range and back, codes 4 and 15, both
-# polarities; code change 15 -> 1 -> 15; every locked corner (results in doc/design-review.md)
+# polarities; code change 15 -> 1 -> 15; every locked corner (results in the README)
 r8: layout
 	signoff sim signoff/bosvc.toml overload --corner tt,ss_cold,ff_hot --at code=4,15 --at pol=1,-1 --out build/r8 -j $(JOBS)
 	signoff sim signoff/bosvc.toml codestep --corner tt,ss_cold,ff_hot --out build/r8b -j $(JOBS)

@@ -77,17 +77,19 @@ covers it. Results are in the README.
      - 50 mV at 2 MHz on VDD, code 4, tt: 16.7 mV on VLP - VREF and 13.7 mV on VHP - VREF;
        with the buck's ripple hp_gain spans 0.60-1.35 with the ripple's phase at ss_cold
      - serious
-     - the follower's output stage is referred to VSS (PMOS input pair, NMOS mirror, NMOS
+     - the followers' output stage is referred to VSS (PMOS input pair, NMOS mirror, NMOS
        common-source output, Miller capacitor), so the output device's gate drive no longer
        carries the supply ripple
-     - bench buck_psr with 20 mV at 2 MHz on VDD at four phases, own rows function_psr and
-       function_typ_psr at every corner; bench psr prints the rejection at 2 MHz and the 50 mV case
+     - bench buck_psr (20 mV at 2 MHz on VDD, four phases): own rows function_ripple and
+       function_ripple_lp; bench psr (50 mV): own rows function_ripple50_low and _high, and the
+       rejection at 2 MHz printed by the stretch rows supply_rejection_lp and _hp; every corner
    * - F2
      - +-5 uA at 2 MHz, code 15: VHP THD 8.5 % at ss_cold, about 10 % compression where current
        enters Y2 (the mirror carried 3.9 uA at -40 C against a 4.25 uA peak)
      - serious
      - the ibuffer's common-gate device, mirror and X sink carry 18 uA (14 uA at -40 C), with no
-       helper source
+       helper source; the HP output has a follower of its own with a degenerated pair, linear at
+       2 MHz and +-0.25 V
      - bench hp_thd, own row hp_thd (at most 3 %) at every corner; HP THD at 5 uApp printed
    * - F3
      - corner_ratio_dc at ss_cold, x = -0.05: 6.34, 6.21 with 300 fF more on X1, below 6 near
