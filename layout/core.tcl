@@ -1,5 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# draws bosvc_ystage, bosvc_yxmirror, bosvc_zfollower and bosvc_idac into build/layout/
 set here [file dirname [file normalize [info script]]]
 file delete -force [file join $here .. build layout]
 file mkdir [file join $here .. build layout]

@@ -1,6 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/extract.tcl
-# bosvc_ystage's extracted netlist: Magic's extraction of the GDS, with the isolated p-wells added
-# as the kit's isolbox, sized from the drawn nBuLay (CELL.isolbox, written by core.tcl)
 set here [file dirname [file normalize [info script]]]
 cd [file join $here .. build layout]
 set cell bosvc_ystage
@@ -27,6 +24,9 @@ foreach line [split $text \n] {
     lappend kept $line
 }
 set text [join $kept \n]
+
+# magic extracts no isolbox: each isolated p-well is added as the kit's isolbox, sized from the
+# drawn nBuLay (CELL.isolbox, written by core.tcl)
 set f [open $cell.isolbox]
 set boxes [split [string trim [read $f]] \n]
 close $f
