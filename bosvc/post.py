@@ -128,15 +128,10 @@ def buck() -> dict:
 
 
 def psr() -> dict:
-    """Each output's (and X1's, X2's) ripple over the VDD pin's at 2 MHz with no input (dB), and
-    the buck figures with the same ripple at four phases: the extremes of hp_gain, the worst lp_err."""
+    """Each output's (and X1's, X2's) ripple over the VDD pin's at 2 MHz with no input (dB)."""
     d = _data("psr.txt")
-    out = {f"psr_{node}_db": ripple_db(d["time"], d[f"e{node}"], d["esup"], 2e6, cycles=10)
-           for node in ("lp", "hp", "x1", "x2")}
-    runs = [_buck(f"buck50_{deg}.txt") for deg in (0, 90, 180, 270)]
-    gains = [run["hp_gain"] for run in runs]
-    return out | {"hp_gain50_min": min(gains), "hp_gain50_max": max(gains),
-                  "lp_err50_ua": max(run["lp_err_ua"] for run in runs)}
+    return {f"psr_{node}_db": ripple_db(d["time"], d[f"e{node}"], d["esup"], 2e6, cycles=10)
+            for node in ("lp", "hp", "x1", "x2")}
 
 
 def transfer() -> dict:

@@ -80,9 +80,9 @@ covers it. Results are in the README.
      - the followers' output stage is referred to VSS (PMOS input pair, NMOS mirror, NMOS
        common-source output, Miller capacitor), so the output device's gate drive no longer
        carries the supply ripple
-     - bench buck_psr (20 mV at 2 MHz on VDD, four phases): own rows function_ripple and
-       function_ripple_lp; bench psr (50 mV): own rows function_ripple50_low and _high, and the
-       rejection at 2 MHz printed by the stretch rows supply_rejection_lp and _hp; every corner
+     - bench buck_psr at four phases of the ripple on VDD: own rows function_ripple and
+       function_ripple_lp (20 mV) and function_ripple50 (50 mV); bench psr: the rejection at
+       2 MHz, printed by the stretch rows supply_rejection_lp and _hp; every corner
    * - F2
      - +-5 uA at 2 MHz, code 15: VHP THD 8.5 % at ss_cold, about 10 % compression where current
        enters Y2 (the mirror carried 3.9 uA at -40 C against a 4.25 uA peak)

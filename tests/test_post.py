@@ -211,6 +211,7 @@ def test_hp_thd_short_or_missing_record_fails(tmp_path, monkeypatch, short, miss
             hp_thd_file(tmp_path, name, 0.02, 0.0, cycles=3.5 if name == short else 4.0)
     assert post.main(["hp_thd"]) == 1
 
+
 def buck_file(folder, name, hp_gain, lp_error=0.0, r=50e3):
     """A buck record as the decks write it: 2 uApp triangle at 2 MHz on 1 uA, and outputs with a
     known hp_gain and LP error."""
@@ -223,32 +224,35 @@ def buck_file(folder, name, hp_gain, lp_error=0.0, r=50e3):
     write(folder, name, "time", t, elp=elp, ehp=ehp, ipin=i_pin, r1=np.full_like(t, r), r2=np.full_like(t, r))
 
 
-def psr_files(folder, gains, errors=(0.0, 0.0, 0.0, 0.0)):
+@pytest.mark.parametrize("gain,error", [(0.95, 0.2e-6), (0.5, -0.1e-6)])
+def test_buck_known_gain_and_error(tmp_path, monkeypatch, gain, error):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    buck_file(tmp_path, "buck.txt", gain, error)
+    figures = post.buck()
+    assert figures["hp_gain"] == pytest.approx(gain, rel=2e-3)
+    assert figures["lp_err_ua"] == pytest.approx(abs(error) * 1e6, rel=1e-2)
+
+
+def psr_file(folder):
     t = np.linspace(0, 20e-6, 20001)
     w = 2 * math.pi * 2e6 * t
     write(folder, "psr.txt", "time", t, elp=1e-3 * np.sin(w), ehp=5e-3 * np.cos(w), ex1=0.5e-3 * np.sin(w),
           ex2=50e-3 * np.sin(w + 1), esup=50e-3 * np.sin(w))
-    for deg, gain, error in zip((0, 90, 180, 270), gains, errors):
-        buck_file(folder, f"buck50_{deg}.txt", gain, error)
 
 
-@pytest.mark.parametrize("gains", [(0.9, 1.02, 0.95, 0.8), (0.8, 0.95, 1.02, 0.9)])
-def test_psr_rejection_and_gain_extremes_in_either_order(tmp_path, monkeypatch, gains):
+def test_psr_rejection(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    psr_files(tmp_path, gains, errors=(0.0, 0.2e-6, 0.0, 0.05e-6))
+    psr_file(tmp_path)
     figures = post.psr()
     assert figures["psr_lp_db"] == pytest.approx(-33.979, abs=0.01)
     assert figures["psr_hp_db"] == pytest.approx(-20.0, abs=0.01)
     assert figures["psr_x1_db"] == pytest.approx(-40.0, abs=0.01)
     assert figures["psr_x2_db"] == pytest.approx(0.0, abs=0.01)
-    assert figures["hp_gain50_min"] == pytest.approx(0.8, rel=2e-3)
-    assert figures["hp_gain50_max"] == pytest.approx(1.02, rel=2e-3)
-    assert figures["lp_err50_ua"] == pytest.approx(0.2, rel=2e-3)
 
 
-def test_psr_missing_phase_fails_the_bench(tmp_path, monkeypatch, capsys):
+def test_psr_missing_vector_fails_the_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    psr_files(tmp_path, (0.9, 0.9, 0.9, 0.9))
-    (tmp_path / "buck50_180.txt").unlink()
+    t = np.linspace(0, 20e-6, 20001)
+    write(tmp_path, "psr.txt", "time", t, elp=np.sin(t), ehp=np.sin(t), ex1=np.sin(t), ex2=np.sin(t))
     assert post.main(["psr"]) == 1
     assert "=" not in capsys.readouterr().out

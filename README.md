@@ -75,7 +75,7 @@ The project's own rows, same run and source:
 | transfer_lp, transfer_hp: ideal transfers (`bosvc/ideal.py`) against the .ac | 0.52 dB, 0.67 dB | 1 dB |
 | hp_thd: HP THD, +-5 uA at 2 MHz, code 15 | 1.61 % (ss_cold) | 3 % |
 | function_ripple, function_ripple_lp: buck function with 20 mV at 2 MHz on VDD, four phases | hp_gain 0.915-0.981; 0.012 uA | 0.7-1.05; 0.5 uA |
-| function_ripple50_low, _high: the same with 50 mV | hp_gain 0.877-1.020 | 0.7-1.05 |
+| function_ripple50: the same with 50 mV | hp_gain 0.877-1.020 | 0.7-1.05 |
 | supply_rejection_lp, _hp (stretch): output ripple over VDD ripple at 2 MHz | -23.5 dB, -25.6 dB (ss_cold) | -30 dB, unmet, in `signoff/pending` |
 
 The three planted faults are caught: idac_swapped_bits (D1 and D3 exchanged in schematic and layout)
@@ -86,7 +86,8 @@ SIGNOFF OPEN: everything not met or not built stands in `signoff/pending`.
 
 ### Supply rejection and the HP path (review findings F1 and F2)
 Rejection of a ripple on the VDD pin alone at 2 MHz (bench psr: 50 mV peak, zero input, code 4; the
-output's ripple over the pin's), and the buck function at code 4 with the same 50 mV at four phases:
+output's ripple over the pin's), and the buck function at code 4 with the same 50 mV at four phases
+(bench buck_psr, row function_ripple50):
 
 | corner | VLP | VHP | X1 | X2 | hp_gain with 50 mV, four phases |
 |---|---|---|---|---|---|
