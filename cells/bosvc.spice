@@ -1,4 +1,3 @@
-* bosvc VDD VSS VREF IREF IIN D3 D2 D1 D0 VLP VHP
 .subckt bosvc VDD VSS VREF IREF IIN D3 D2 D1 D0 VLP VHP
 
 * control currents and fixed biases, all from IREF

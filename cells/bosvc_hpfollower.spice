@@ -1,4 +1,3 @@
-* bosvc_hpfollower: unity follower, X2 to VHP, no level shift; linear at 2 MHz and +-0.25 V
 .subckt bosvc_hpfollower IN OUT IB VDD VSS
 * every finger is 8 um wide; pmos bias unit 8/2 um at 5 uA (27 C)
 * ib diode, 2 units = 10 uA, as in bosvc_zfollower

@@ -1,17 +1,7 @@
-* bosvc_ibuffer: regulated current buffer with a unity mirror (second conveyor, sg13_hv)
-* The amplifier MA1-MA4 drives the common-gate MC so that Y = VREF. Current entering Y lowers MC's
-* current one for one; MP1-MP4 copy it to X, and MSX takes the bias back out.
-* MC and both mirror sides carry 18 uA (14 uA at -40 C), three times the largest HP current into Y
-* (4.65 uA for +-5 uA in); the current is set by Z_Y2, not by clipping.
-* bias at 27 C, all PTAT from IB: MB0 5, bias stack 1, amplifier 3, MC and mirror input 18, X 18 = 45 uA
-* Ratioed devices share one finger size a type (NMOS 4 um/16 um, PMOS 4 um/8 um: 1 uA a finger at 27 C).
-* Loop: g is the dominant pole, the Y node (gm of MC against the ~1.3 pF seen through C1) the second;
-* CC + RZ put a zero at 38 MHz for the phase of the Y pole and of Y fed into g through MC's Cgs.
-* In place (ib_loop, codes 1 and 15, tt/ss_cold/ff_hot): crossover 21-32 MHz, PM 63-81 deg,
-* Z_Y2(1 MHz) 86-109 Ohm.
 .subckt bosvc_ibuffer Y X VREF IB VDD VSS
 
-* bias from IB
+* bias from IB: ratioed devices share one finger size a type (nmos 4/16 um, pmos 4/8 um), 1 uA a
+* finger at 27 C, so the ratios hold without width effects
 * IB termination: diode, 5 fingers (5 uA); its gate also biases the mirror cascodes MP3, MP4
 XMB0 IB IB VDD VDD sg13_hv_pmos w=20u l=8u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 * 1 finger: 1 uA into the NMOS bias stack
@@ -51,7 +41,8 @@ XMCC m VDD k VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.5
 XMSY ny vbn VSS VSS sg13_hv_nmos w=72u l=16u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
 XMCY Y vcn ny VSS sg13_hv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
 
-* unity PMOS mirror, cascodes at IB: Vsd(MP1) = Vsg(MB0) - Vsg(MP3) = 0.13-0.22 V, 30-55 mV below
+* unity PMOS mirror, 18 uA (14 uA at -40 C): three times the largest HP current into Y (4.65 uA for
+* +-5 uA in). Cascodes at IB: Vsd(MP1) = Vsg(MB0) - Vsg(MP3) = 0.13-0.22 V, 30-55 mV below
 * saturation, the same for MP1 and MP2 through the matched cascodes. Kept there on purpose: the diode's
 * I-V is nearly linear at the edge of triode, so m's capacitive current adds no HD2 at 2 MHz (X2 THD
 * 1.28 % against 1.58 % in MC's current, ss_cold); saturated by 120 um cascodes, 1.61 %.

@@ -1,4 +1,3 @@
-* bosvc_ystage Y D R VREF VDD VSS
 .subckt bosvc_ystage Y D R VREF VDD VSS
 
 * tunable y port: common gate, body on its own source

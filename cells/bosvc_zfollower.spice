@@ -1,4 +1,3 @@
-* bosvc_zfollower: unity follower, X to Z, no level shift (LP and HP outputs)
 .subckt bosvc_zfollower IN OUT IB VDD VSS
 * every finger is 8 um wide; pmos bias unit 8/2 um at 5 uA (27 C)
 * ib diode, 2 units = 10 uA; vsg 0.94 V at tt leaves the idac sink 2.4 V

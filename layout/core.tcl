@@ -536,12 +536,18 @@ sd VSS nr 0 2
 sd CLR nr 1
 body VSS nr [sx nr 0] bot
 
-# cascode bias
-device xmvc sg13_hv_nmos 1.4 10 1 67.05 57.505
-gate VC xmvc 1
-sd VC xmvc 0
-sd VSS xmvc 1
-body VSS xmvc [gx xmvc 1] bot
+# cascode bias: VC and VCN diodes, the pmos copies that feed them
+foreach {name type w l x y d g src bx} {
+    xmvc sg13_hv_nmos 1.4 10 67.05 57.505 VC VC VSS gx
+    pb3 sg13_hv_pmos 4 4 96.96 58.805 VCN PB VDD gx
+    xmvcn sg13_hv_nmos 0.55 11 107.62 57.08 VCN VCN VSS sx
+} {
+    device $name $type $w $l 1 $x $y
+    gate $g $name 1
+    sd $d $name 0
+    sd $src $name 1
+    body $src $name [$bx $name 1] bot
+}
 device pb sg13_hv_pmos 4 4 2 85.81 58.805
 gate_strap pb 1 2
 gate PB pb 2
@@ -549,16 +555,6 @@ sd VC pb 0
 sd VDD pb 1
 sd PB pb 2
 body VDD pb [gx pb 1] bot
-device pb3 sg13_hv_pmos 4 4 1 96.96 58.805
-gate PB pb3 1
-sd VCN pb3 0
-sd VDD pb3 1
-body VDD pb3 [gx pb3 1] bot
-device xmvcn sg13_hv_nmos 0.55 11 1 107.62 57.08
-gate VCN xmvcn 1
-sd VCN xmvcn 0
-sd VSS xmvcn 1
-body VSS xmvcn [sx xmvcn 1] bot
 
 stub IREF 3.5 71.5
 stub SUM2 0 52.05

@@ -25,14 +25,14 @@ four core cells are simulated as extracted.
 - **Supply ripple reached both outputs (review F1).** With 50 mV at 2 MHz on the VDD pin alone (zero
   input, code 4, tt) VLP carried 16.7 mV (-9.5 dB) and VHP 13.7 mV (-11.2 dB), against -27.9 and
   -30.7 dB at X1 and X2; with the buck's sensed current hp_gain spanned 0.63-1.32 over the ripple's
-  phase at tt (bench psr, 50 mV). Cause: the output device was a PMOS with its source on VDD, and the
+  phase at tt (50 mV, schematic). Cause: the output device was a PMOS with its source on VDD, and the
   Miller capacitor tied its gate n1 to OUT above the dominant pole, so the ripple stood whole on its
   Vsg. Fix: an output stage referred to VSS. A PMOS pair (body on its tail, in its own n-well)
   drives an NMOS mirror, and an NMOS common-source device against a PMOS source is Miller-compensated
   from n1 to OUT; the tail and the output source take their gate from the IB diode, which follows
   VDD. The follower's own rejection at 2 MHz is now -64 to -67 dB (block bench, tt, ss_cold,
-  ff_hot, ff cold). In place each output carries what its X node carries: VLP -29.4 to -30.7 dB
-  and VHP -27.9 to -32.3 dB, hp_gain 0.93-1.03 with 50 mV (bench psr, locked corners), and
+  ff_hot, ff cold). In place, on the schematic, each output carries what its X node carries: VLP -29.4 to -30.7 dB
+  and VHP -27.9 to -32.3 dB (bench psr), hp_gain 0.93-1.03 with 50 mV at the locked corners, and
   0.94-1.01 with 20 mV at the locked corners and the crossings (rows function_ripple and
   function_ripple_lp).
 - Attempts for F1. (1) Pair 24/2 um, mirror 8/4 um, 2.4 pF: -61 dB, but unity gain only 4.2-5.1 MHz
