@@ -37,7 +37,7 @@ drawn core.
 ## Results (release 0.2)
 
 From `signoff run signoff/bosvc.toml` (the whole sign-off, run on 2026-12-24 on this project's
-machine, 9.5 minutes on 8 cores). "Extracted core" means the run simulates the Magic extraction of
+machine; the spec check took 5 minutes on 8 cores). "Extracted core" means the run simulates the Magic extraction of
 the four core cells (bosvc_ystage from its own extracted netlist, see below) and the rest as
 schematic: the ibuffer, the HP follower, R1, R2, C1 and the estimated wire loads between the blocks.
 signoff labels such a run "on the schematic", since two leaf cells are not drawn. Worst value over the
@@ -199,7 +199,7 @@ Rated for the corner rows: x from -0.05 to +0.4 (rows lp_corner_top_dc and corne
   tt, writing `doc/buck_tt.png`.
 - `make check`: installs the Python packages and passes the tests: pytest on the measurement code,
   the drawn core built from its script with the ystage stand-in match, then `signoff run` whole on
-  each configuration in `signoff/` (about 11 minutes on 8 cores). This is the project's test command;
+  each configuration in `signoff/` (about 6 minutes on 8 cores). This is the project's test command;
   `.ci/run` installs what it needs and calls it.
 
 While designing: `make sim BENCH=lp_ac CORNER=tt`; `make transfer` prints the ideal-transfer comparison;
