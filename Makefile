@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := bosvc_ystage bosvc_yxmirror bosvc_idac bosvc_zfollower
 
-.PHONY: all setup demo check test pytest layout ystage-lvs png signoff pending sim buck transfer r8 crossings clean
+.PHONY: all setup demo check test pytest layout ystage-lvs png signoff pending sim buck transfer r8 sweep crossings clean
 
 all: test
 
@@ -83,6 +83,11 @@ transfer: layout
 r8: layout
 	signoff sim signoff/bosvc.toml overload --corner tt,ss_cold,ff_hot --at code=4,15 --at pol=1,-1 --out build/r8 -j $(JOBS)
 	signoff sim signoff/bosvc.toml codestep --corner tt,ss_cold,ff_hot --out build/r8b -j $(JOBS)
+
+# the LP and HP corners and the LP DC transimpedance at every code 1 to 15, outside CI, at the
+# three locked corners (results in the datasheet)
+sweep: layout
+	signoff sim signoff/bosvc.toml code_sweep --corner tt,ss_cold,ff_hot -j 2 --out build/sweep
 
 # the crossings outside CI: every bench that a row uses, at the five crossing corners of
 # signoff/crossings/corners.toml, no mismatch (results in README). The configuration is written under

@@ -1,0 +1,621 @@
+bosvc current-input LP/HP filter
+================================
+
+Design
+------
+
+bosvc is a first-order filter IP for buck-converter power-management chips in IHP SG13G2, built
+on the kit's sg13_hv devices and run from one supply of 3.0 to 3.6 V over -40 to 125 C. It takes
+the sensed inductor current into IIN and returns two voltages around the mid-rail reference VREF.
+VLP is a low-pass voltage for average-current telemetry, and VHP is a high-pass voltage for the
+ripple. Both are set by one time constant, which four static code pins tune.
+
+The filter is the LP/HP topology of "Electronically tunable first order filters based on
+controllable second-generation voltage conveyors" (Figure 3). It is built from two controllable
+second-generation voltage conveyors, R1 = R2 = 50 kOhm of rppd and C1 = 20 pF of cap_cmim. The
+first conveyor's Y port is a common-gate NMOS (M1) whose resistance r_Y = 1/g_Y is tuned by the
+control current Icon. A diode-connected replica (M2, a quarter of M1) carries Icon/4 with its
+source on VREF, so that Y sits on VREF. Each of the two devices is placed in an isolated p-well
+with its body on its own source.
+
+Block diagram
+~~~~~~~~~~~~~
+
+::
+
+    IREF --> [bosvc_idac: Icon = code x IREF/5, code 0 -> 1] --> ICY, ICX, ICR, ICB; IB1..IB3
+    D3..D0 ------^
+    IIN --+--> [bosvc_ystage: M1 common gate, M2 replica 1/4] --D--> [bosvc_yxmirror] --X1--+-- R1 -- VREF
+          |                                                                             +--> [bosvc_zfollower] --> VLP
+          C1 20 pF
+          |
+          Y2 --> [bosvc_ibuffer: regulated common gate, unity mirror] --X2--+-- R2 -- VREF
+                                                                           +--> [bosvc_hpfollower] --> VHP
+
+The input current enters the Y port. The share that M1 passes is mirrored from D to X1 and turned
+into a voltage by R1, and the share that C1 takes is carried from Y2 to X2 by the regulated current
+buffer and turned into a voltage by R2. Each X node is buffered to its output by a unity follower.
+The drawn core consists of bosvc_ystage, bosvc_yxmirror, bosvc_zfollower and bosvc_idac.
+
+Transfer functions
+~~~~~~~~~~~~~~~~~~
+
+With I_in positive into IIN,
+
+.. math::
+
+   V_{LP} = V_{REF} - \frac{\beta_1 \alpha_1 R_1 I_{in}}{1 + s C_t (r_Y + Z_{Y2})}
+
+   V_{HP} = V_{REF} - \beta_2 \alpha_2 R_2 I_{in} \frac{C_1}{C_t}
+            \frac{s C_t r_Y}{1 + s C_t (r_Y + Z_{Y2})}
+
+   r_Y = \frac{1}{g_{m1} + g_{ds1}}, \qquad C_t = C_1 + C_Y + C_{src}, \qquad
+   f_c = \frac{1}{2 \pi C_t (r_Y + Z_{Y2})}
+
+where beta is the Y-to-X current gain and alpha the X-to-Z voltage gain of each conveyor (both
+close to 1), C_t is all the capacitance on node Y (C1, the Y port's own C_Y including the isolated
+p-well's junction, and the source's C_src), and Z_Y2 is the input impedance of the regulated
+current buffer. M1's body is on its source, so g_Y carries no g_mb term. The LP path adds the
+poles of X1, of the Y-to-X mirror and of the follower above f_c. The
+ideal transfers with C1 and r_Y alone agree with the transistors' .ac within 0.52 dB (LP) and
+0.67 dB (HP) at codes 15 and 4 (rows transfer_lp and transfer_hp, release 0.2 sign-off run,
+extracted core).
+
+.. figure:: transfer_tt.png
+
+   Both outputs at codes 15 and 4 against the ideal transfers (make transfer, tt, extracted core).
+   The LP corner at code 15 lies 11 % below the ideal one because of C_Y, C_src, Z_Y2 and the
+   poles of the LP path.
+
+Ports
+-----
+
+The top level is ``bosvc VDD VSS VREF IREF IIN D3 D2 D1 D0 VLP VHP``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 80
+
+   * - Port
+     - Kind
+     - Description
+   * - VDD, VSS
+     - supply
+     - Supply of the IP. Its power at code 15 is 1.24 mW (row power, tt, release 0.2 sign-off
+       run, extracted core).
+   * - VREF
+     - in
+     - Mid-rail reference and signal ground from the host's buffer. The pin carries
+       Icon/4 - I_in, which is the replica current out of the IP less the signal current of R1
+       and R2 into it, so the buffer must sink up to 12 uA and source up to 5 uA.
+   * - IREF
+     - in
+     - PTAT reference current, pushed into the pin. It ends in a cascoded NMOS diode at about
+       0.66 to 0.82 V (block bench of bosvc_idac, schematic).
+   * - IIN
+     - in
+     - Sensed current, positive into the pin. The linear range, DC included, is
+       +-min(0.8 Icon(code), 5 uA). The corner rows hold for a DC share I_dc/Icon(code) from
+       -0.05 to +0.4 (see DC share of the input). The pin sits at VREF.
+   * - D3..D0
+     - in
+     - Static code, D3 the most significant bit. The pins are gate inputs and draw no DC current.
+       They are driven to VSS for 0 and to VDD for 1 (the benches drive them through 1 kOhm).
+       Levels between the rails are not characterised. Code 0 behaves as code 1.
+   * - VLP
+     - out
+     - Low-pass voltage around VREF.
+   * - VHP
+     - out
+     - High-pass voltage around VREF.
+
+Rated operating conditions
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 40 28
+
+   * - Condition
+     - Rating
+     - Note
+   * - Supply VDD - VSS
+     - 3.0 to 3.6 V
+     -
+   * - Temperature
+     - -40 to 125 C
+     -
+   * - Load on VLP and VHP
+     - 10 pF each
+     - an ADC's sampling input
+   * - VREF
+     - VDD/2, output impedance at most 100 Ohm
+     - over the signal band (the benches' value)
+   * - IREF
+     - 5 uA x T/300.15 K into the pin (5 uA at 27 C)
+     - PTAT
+   * - Source impedance on IIN
+     - to be filled from the release run
+     -
+   * - Input amplitude per code for 1 % LP THD
+     - to be filled from the release run
+     -
+   * - Supply rejection at 2 MHz
+     - -23.5 dB (VLP), -25.6 dB (VHP) at worst
+     - bench psr, three corners, release 0.2 sign-off run, extracted core
+
+Normal operation
+----------------
+
+Setting the code
+~~~~~~~~~~~~~~~~
+
+The code is 8 D3 + 4 D2 + 2 D1 + D0. The control-current mirror bosvc_idac derives
+Icon = code x IREF/5 from IREF, 1 uA a step at 27 C. Icon follows IREF's PTAT slope, so that g_Y
+and the corner stay nearly constant over temperature. It sinks Icon at ICY and at ICX, and
+sources and sinks Icon/4 at ICR and ICB. Over codes 1 to 15 these currents lie within 1.13 % of
+code x IREF/5 (row idac_code, worst at ss_cold, release 0.2 sign-off run, extracted core). The code
+pins are meant to be static. A change of code is described under Code change.
+
+Corner against code
+~~~~~~~~~~~~~~~~~~~
+
+At code 15 M1 runs at an inversion coefficient of about 4 (g_m1 + g_ds1 near 165 uS at 15 uA), and
+at code 1 close to weak inversion, where g_m follows Icon more closely. The 15:1 range of Icon thus
+moves the corner by more than 6:1. The table gives the LP corner (the -3 dB frequency of VLP - VREF
+against I_in), the HP corner (the lower -3 dB frequency of VHP - VREF, taken below its largest gain)
+and that largest gain over R2. The corner rises with every step of the code, by at least 4.0 % (LP)
+and 3.5 % (HP) at each corner. The LP corner at code 15 over that at code 1 is 6.65 at tt, 6.37 at
+ss_cold and 6.83 at ff_hot. Without mismatch the LP transimpedance at 1 kHz lies 0.05 % to 0.29 %
+below R1 at every code. With mismatch, row lp_zt reads +1.64 % at worst (mean +-3 sigma, code 1, tt,
+40 samples, release 0.2 sign-off run, extracted core).
+
+.. list-table:: Corner against code (make sweep, bench code_sweep at tt, ss_cold and ff_hot, no
+   mismatch, extracted core). Corners in MHz, HP gain as its largest value over R2.
+   :header-rows: 1
+   :widths: 7 10 10 10 10 10 10 11 11 11
+
+   * - Code
+     - LP, tt
+     - LP, ss_cold
+     - LP, ff_hot
+     - HP, tt
+     - HP, ss_cold
+     - HP, ff_hot
+     - HP gain, tt
+     - HP gain, ss_cold
+     - HP gain, ff_hot
+   * - 1
+     - 0.182
+     - 0.164
+     - 0.196
+     - 0.176
+     - 0.157
+     - 0.192
+     - 0.934
+     - 0.935
+     - 0.934
+   * - 2
+     - 0.316
+     - 0.281
+     - 0.343
+     - 0.298
+     - 0.262
+     - 0.328
+     - 0.920
+     - 0.920
+     - 0.923
+   * - 3
+     - 0.426
+     - 0.376
+     - 0.464
+     - 0.394
+     - 0.344
+     - 0.438
+     - 0.909
+     - 0.907
+     - 0.914
+   * - 4
+     - 0.522
+     - 0.458
+     - 0.571
+     - 0.475
+     - 0.412
+     - 0.530
+     - 0.899
+     - 0.897
+     - 0.906
+   * - 5
+     - 0.607
+     - 0.532
+     - 0.666
+     - 0.546
+     - 0.471
+     - 0.612
+     - 0.891
+     - 0.888
+     - 0.899
+   * - 6
+     - 0.686
+     - 0.598
+     - 0.753
+     - 0.608
+     - 0.524
+     - 0.684
+     - 0.883
+     - 0.879
+     - 0.892
+   * - 7
+     - 0.758
+     - 0.660
+     - 0.833
+     - 0.665
+     - 0.572
+     - 0.750
+     - 0.876
+     - 0.872
+     - 0.886
+   * - 8
+     - 0.825
+     - 0.717
+     - 0.908
+     - 0.717
+     - 0.615
+     - 0.810
+     - 0.869
+     - 0.865
+     - 0.881
+   * - 9
+     - 0.889
+     - 0.771
+     - 0.979
+     - 0.765
+     - 0.656
+     - 0.866
+     - 0.863
+     - 0.859
+     - 0.875
+   * - 10
+     - 0.948
+     - 0.822
+     - 1.046
+     - 0.810
+     - 0.693
+     - 0.918
+     - 0.858
+     - 0.853
+     - 0.870
+   * - 11
+     - 1.005
+     - 0.871
+     - 1.110
+     - 0.852
+     - 0.729
+     - 0.967
+     - 0.852
+     - 0.847
+     - 0.866
+   * - 12
+     - 1.059
+     - 0.917
+     - 1.170
+     - 0.892
+     - 0.762
+     - 1.013
+     - 0.847
+     - 0.842
+     - 0.861
+   * - 13
+     - 1.111
+     - 0.961
+     - 1.228
+     - 0.930
+     - 0.793
+     - 1.056
+     - 0.842
+     - 0.837
+     - 0.857
+   * - 14
+     - 1.160
+     - 1.003
+     - 1.284
+     - 0.965
+     - 0.823
+     - 1.098
+     - 0.838
+     - 0.832
+     - 0.853
+   * - 15
+     - 1.208
+     - 1.043
+     - 1.338
+     - 0.999
+     - 0.852
+     - 1.137
+     - 0.833
+     - 0.827
+     - 0.849
+
+The HP gain falls short of 1 by C1/C_t (about 0.93) at the low codes, and further at the high
+codes, where the poles of the HP path come closer to the corner. The HP corner, taken against that
+lower gain, lies 3 % below the LP corner at code 1 and 17 % below it at code 15 (tt).
+
+Outputs around VREF
+~~~~~~~~~~~~~~~~~~~
+
+Both outputs rest on VREF. Below the corner VLP - VREF = -R1 I_in, so a current into IIN moves VLP
+below VREF. X1 and X2 swing VREF +-0.25 V, which over 50 kOhm sets the 5 uA bound of the linear
+range at the high codes. At the lower codes the class-A Y port sets its 0.8 Icon bound. The
+input-referred offset is -0.177 uA (mean +-3 sigma, code 15, tt, 40 fixed-seed mismatch samples,
+release 0.2 sign-off run, extracted core), untrimmed. At the edge of the range (+-5 uA at 2 MHz,
+code 15) the HP THD is at most 1.61 %, and 0.79 % for 5 uA peak-to-peak (bench hp_thd, three
+corners, release 0.2 sign-off run, extracted core).
+
+.. figure:: buck_tt.png
+
+   Both outputs on a buck's sensed current at code 4: 1 uA DC and a 2 uA peak-to-peak triangle at
+   2 MHz (make buck, tt, extracted core).
+
+Loads
+~~~~~
+
+Each output is a unity follower with its output stage referred to VSS. The phase margin
+into 10 pF is at least 79.1 deg for VLP and 75.2 deg for VHP (rows zf1_pm and zf2_pm, worst at
+ff_hot, release 0.2 sign-off run, extracted core). No resistive or DC load is rated. The LP corner
+figures include the 10 pF loads.
+
+Special cases
+-------------
+
+Code 0
+~~~~~~
+
+A transistor NOR3 of D3, D2 and D1 inside bosvc_idac switches in the unit branch a second time
+when those three pins are low. Code 0 therefore gives the currents of code 1, within 0.006 % (row
+idac_clamp, release 0.2 sign-off run, extracted core), and the filter never runs with its Y port
+unbiased.
+
+DC share of the input
+~~~~~~~~~~~~~~~~~~~~~
+
+M1 carries Icon - I_dc, so the DC part of the sensed current retunes the corner. A positive DC
+share x = I_dc/Icon(code) lowers the corner and raises the ratio of codes 15 and 1 (both codes at
+the same share). At the ends of the rated share the corner rows read 0.77 to 1.376 MHz and a
+ratio of at least 6.30 (rows lp_corner_top_dc and corner_ratio_dc, release 0.2 sign-off run,
+extracted core). Beyond the linear range the input can cut M1 off (see Overload and recovery).
+
+.. list-table:: LP corner at code 15 and ratio of codes 15 and 1 against the DC share
+   (signoff sim lp_dc at tt, ss_cold and ff_hot with xdc set, extracted core)
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - x = I_dc/Icon
+     - -0.1
+     - -0.05
+     - 0
+     - +0.1
+     - +0.2
+     - +0.3
+     - +0.4
+     - +0.5
+   * - LP corner at tt (MHz)
+     - 1.28
+     - 1.24
+     - 1.21
+     - 1.14
+     - 1.06
+     - 0.98
+     - 0.89
+     - 0.79
+   * - at ss_cold (MHz)
+     - 1.10
+     - 1.07
+     - 1.04
+     - 0.98
+     - 0.92
+     - 0.85
+     - 0.77
+     - 0.69
+   * - at ff_hot (MHz)
+     - 1.41
+     - 1.38
+     - 1.34
+     - 1.26
+     - 1.17
+     - 1.08
+     - 0.98
+     - 0.87
+   * - ratio, worst corner
+     - 6.23
+     - 6.30
+     - 6.37
+     - 6.53
+     - 6.72
+     - 6.94
+     - 7.20
+     - 7.52
+
+Overload and recovery
+~~~~~~~~~~~~~~~~~~~~~
+
+An input beyond the linear range either cuts M1 off or drives X1 out of its swing. The table gives
+the time after an input of twice the range, held for 20 us, until both outputs are back within
+5 mV. The slowest case is a positive overload at a low code. M1 is then cut off, and Y drifts until
+Icon pulls it back through C_t. No limit is set for these times.
+
+.. list-table:: Recovery after twice the linear range for 20 us (make r8, bench overload at tt,
+   ss_cold and ff_hot, no mismatch, extracted core)
+   :header-rows: 1
+   :widths: 15 25 30
+
+   * - Code
+     - Input during overload
+     - Recovery to 5 mV
+   * - 15
+     - +10 uA
+     - 0.67 to 0.94 us
+   * - 15
+     - -10 uA
+     - 0.60 to 0.74 us
+   * - 4
+     - -6.4 uA
+     - 1.13 to 1.27 us
+   * - 4
+     - +6.4 uA
+     - 9.2 to 12.6 us
+
+Code change
+~~~~~~~~~~~
+
+A change of code retunes Icon and the replica's current together. Both outputs then settle to
+within 5 mV in 2.6 to 2.7 us after a change from code 15 to code 1, and in 0.82 to 0.88 us after a
+change from code 1 to code 15 (make r8, bench codestep at tt, ss_cold and ff_hot, extracted core).
+The bench drives the code pins with 20 ns edges through 1 kOhm.
+
+Supply ripple
+~~~~~~~~~~~~~
+
+A buck's ripple on VDD reaches both outputs through the bias currents of the control-current mirror
+and of the Y port, which move with VDD at 2 MHz. The followers themselves reject -64 to -68 dB
+(block bench, schematic). The table gives the rejection of 50 mV (peak) at 2 MHz on the VDD pin
+alone, with no input at code 4. The buck function keeps its HP gain at the ripple fundamental within
+0.877 to 1.020 with the same ripple at four phases (row function_ripple50, limit 0.7 to 1.05). The
+stretch aim of -30 dB is not met.
+
+.. list-table:: Output ripple over VDD ripple at 2 MHz, code 4 (bench psr, release 0.2 sign-off
+   run, extracted core)
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - Corner
+     - VLP
+     - VHP
+     - X1
+     - X2
+   * - tt
+     - -24.4 dB
+     - -26.5 dB
+     - -24.0 dB
+     - -26.2 dB
+   * - ss_cold
+     - -23.5 dB
+     - -25.6 dB
+     - -22.9 dB
+     - -25.2 dB
+   * - ff_hot
+     - -25.8 dB
+     - -28.0 dB
+     - -25.5 dB
+     - -27.9 dB
+
+Logic
+-----
+
+bosvc holds no digital logic. The code pins are static levels that drive the gates of the branch
+switches in bosvc_idac directly, and the code-0 clamp is a transistor NOR3 in the same cell.
+Nothing is clocked and nothing holds state, so no logic testbench, reset test or logic flow
+applies.
+
+Model
+-----
+
+The Python model of errors and noise (corner against code and DC share, THD against code,
+amplitude and frequency, offset and noise from block runs at each corner) is not yet built.
+
+to be filled from the release run
+
+Port note
+---------
+
+bosvc departs from the published design of the CVCII paper ("Electronically tunable first order
+filters based on controllable second-generation voltage conveyors", Figure 3, with the conveyors of
+its Figure 5) in the following points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Point
+     - Departure and reason
+   * - Single supply
+     - The published circuit runs from a split supply of +-0.9 V and uses ground as its signal
+       reference. bosvc runs from the one 3.0 to 3.6 V supply of a buck controller, and VREF at
+       VDD/2 takes the place of ground. R1 and R2 return to VREF, the replica's source and the
+       current buffer's reference sit on it, and the host's buffer sinks the replica current.
+       Mid-rail leaves X1 and X2 a symmetric swing of +-0.25 V and the cascodes their headroom at
+       3.0 V.
+   * - Real mirrors
+     - The published conveyors are drawn with ideal bias and control current sources (simple
+       mirrors in its simulations). In bosvc
+       every current comes from IREF through transistor mirrors: cascoded binary-weighted branches
+       for Icon, matched cascoded sinks for ICY and ICX, and a wide-swing cascode mirror of
+       240 um2 devices from Y to X. The offset is the mismatch of ICY and ICX over the mirror's
+       gain, and the DC transimpedance needs a high output resistance at X, so neither could be
+       left to an ideal source. The mirror's pole enters the corner, and
+       the bias currents carry the supply ripple that limits the rejection at 2 MHz.
+   * - Moderate-inversion tuning
+     - The published Y port is tuned over 100:1 of control current (0.5 to 50 uA) and is described
+       in strong inversion, where g_m grows as the square root of Icon. bosvc has 15:1 of current
+       from its code pins and must move the corner by at least 6:1, which strong inversion cannot
+       give (the square root of 15 is 3.9). M1 therefore runs at an inversion coefficient of about 4
+       at code 15 and near weak inversion at code 1. The code-15 point is set by LP THD at ss_cold,
+       which needs current, and by the ratio at ff_hot, which needs a low inversion coefficient.
+   * - Body tie in an isolated p-well
+     - With M1's body on the substrate and its source at VREF, g_mb adds 20 to 30 % to g_Y (the
+       design review's estimate), which lifts the corner above 1.4 MHz at ff_hot and makes M1
+       and its replica differ. M1 and M2
+       are each placed in an isolated p-well (the kit's isolbox, its n-type ring and buried layer
+       on VDD) with the body on its own source, so that r_Y = 1/(g_m1 + g_ds1). Row ystage_body
+       holds g_Y over four times the replica's conductance within 0.989 to 1.001, and the planted
+       fault with M1's p-well on VSS reads 1.22 (release 0.2 sign-off run, extracted core). The
+       p-well's junction adds to C_Y.
+   * - Fixed HP gain
+     - The published second conveyor tunes its current gain K by a control voltage. bosvc's
+       current buffer has a fixed unity mirror, since R2 sets the HP gain and the ripple monitor
+       needs no second control.
+   * - Code pins and replica
+     - Icon is set by four static pins from a PTAT reference instead of an analog control
+       current, so the corner holds over temperature. The replica is a quarter of M1 at Icon/4,
+       which keeps VREF's current low.
+   * - Passives and followers
+     - R1 = R2 = 50 kOhm give the transimpedance and the +-0.25 V swing for +-5 uA. The followers'
+       output stages are referred to VSS for supply rejection, and the HP path has a follower of
+       its own with a degenerated input pair for THD at 2 MHz.
+
+Records
+-------
+
+Every figure in this datasheet names the run that made it. "Extracted core" means that the four
+core cells are simulated from their Magic extraction and the rest (bosvc_ibuffer,
+bosvc_hpfollower, R1, R2, C1 and the estimated wire loads between the blocks) as schematic. No
+figure here comes from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 48 14 14
+
+   * - Run
+     - Command
+     - Date
+     - Source
+   * - release 0.2 sign-off run
+     - ``signoff run signoff/bosvc.toml``, three locked corners, 40 mismatch samples where a row
+       says so
+     - 2026-12-24
+     - extracted core
+   * - make sweep
+     - ``signoff sim signoff/bosvc.toml code_sweep --corner tt,ss_cold,ff_hot``, no mismatch
+     - 2026-12-24
+     - extracted core
+   * - lp_dc
+     - ``signoff sim signoff/bosvc.toml lp_dc --corner tt,ss_cold,ff_hot --at xdc=...``
+     - 2026-12-24
+     - extracted core
+   * - make r8
+     - benches overload and codestep at tt, ss_cold and ff_hot
+     - 2026-12-24
+     - extracted core
+   * - make transfer, make buck
+     - benches transfer and buck at tt
+     - not recorded
+     - extracted core
