@@ -1,14 +1,13 @@
 bosvc buck: the main function at code 4, the ripple of a 2 MHz buck
-* Sensed current: 1 uA DC with a 2 uA peak-to-peak triangle at 2 MHz (0 to 2 uA). 20 us run; the
-* last 10 ripple periods (15-20 us) are written out with the current that enters the pin.
-* bosvc.post: lp_err_ua = |mean(VLP - VREF)/R1 + mean(I_pin)|; hp_gain = |VHP(2 MHz)| / (R2 |I_pin(2 MHz)|).
 .param code=4
 .include benches/sources.inc
 .include cells/bosvc.spice
 Vdd vdd 0 {vdd}
-* the triangle as (2/pi) asin(sin(w t)): 1 uA at t = 0, so the operating point already holds the DC
+
+* the triangle starts at its 1 uA mean, so the operating point already holds the dc
 Iin 0 isrc dc 0
 Btri 0 isrc I = 1e-6 + 1e-6 * (2 / pi) * asin(sin(2 * pi * 2e6 * time))
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,11 +1,10 @@
-* bosvc bench source: the static code pins D3..D0 (a deck sets .param code before this include and
-* drives node vdd). The code's bits at vdd or 0 through 1 kOhm; they follow vdd in a supply ramp.
+* code bits
 .param b0 = {code - 2*floor(code/2)}
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b2 = {floor(code/4) - 2*floor(code/8)}
 .param b3 = {floor(code/8) - 2*floor(code/16)}
 
-* code pins
+* code pins at vdd or 0 through 1 kOhm
 Ed0 d0s 0 vdd 0 {b0}
 Rd0 d0s d0 1k
 Ed1 d1s 0 vdd 0 {b1}

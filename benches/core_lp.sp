@@ -1,6 +1,4 @@
 bosvc core_lp: LP corner at code 15 of the drawn core alone (first conveyor and control-current mirror)
-* r1, and c1 with its far plate on vref, around the core; the bench host; vlp into 10 pF.
-* the nets between the blocks keep the top level's wire-load estimates.
 .param code=15
 .include benches/host.inc
 .include benches/codepins.inc
@@ -13,6 +11,7 @@ Xys iin d r vref vdd 0 bosvc_ystage
 Xyx d x1 bc vdd bosvc_yxmirror
 Xr1 x1 vref 0 rppd w=2u l=385.5u
 Xzf x1 vlp ib1 vdd 0 bosvc_zfollower
+* c1's far plate on vref in place of the second conveyor
 Xc1 iin vref cap_cmim w=115.47u l=115.47u
 Cllp vlp 0 10p
 

@@ -1,8 +1,8 @@
-* bosvc bench: the whole ip in its host, each output into 10 pF (an adc's sampling input)
-* the ip's vdd pin is vdd plus a sine of {vrip} (peak) at 2 MHz and {phase} degrees where a deck or
-* a row sets vrip (a buck's ripple on the ip's supply alone); vref, iref and the code pins stay clean
+* a ripple of {vrip} peak at 2 MHz on the IP's VDD pin alone
 .param vrip=0 phase=0
 Vrip vddip vdd sin(0 {vrip} 2meg 0 0 {phase})
+
+* the IP, each output into 10 pF
 Xdut vddip 0 vref iref iin d3 d2 d1 d0 vlp vhp bosvc
 Cllp vlp 0 10p
 Clhp vhp 0 10p

@@ -1,8 +1,4 @@
 bosvc noise: input-referred current noise at 100 kHz, code 15, from .noise
-* Output VLP - VREF, input the current source Iin; inoise_spectrum is in A/rtHz, read at 100 kHz
-* by bosvc.post. The bench's own
-* 10 MOhm source shunt (0.04 pA/rtHz) and the twin resistors are in the run; the twins do not reach
-* the output.
 .param code=15
 .include benches/sources.inc
 .include cells/bosvc.spice
@@ -11,6 +7,7 @@ Iin 0 isrc dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
+* the source's 10 MOhm shunt (0.04 pA/rtHz) stays in the figure
 noise v(vlp, vref) iin dec 20 10k 1meg
 setplot noise1
 let inoise = inoise_spectrum

@@ -1,5 +1,4 @@
 bosvc psr: supply rejection at 2 MHz, code 4, no input
-* 50 mV (peak) at 2 MHz on the ip's VDD pin alone; each output's ripple over the pin's, and X1's and X2's
 .param code=4
 .include benches/sources.inc
 .include cells/bosvc.spice
@@ -8,6 +7,7 @@ Iin 0 isrc dc 0
 .control
 set wr_singlescale
 set wr_vecnames
+* 50 mV peak at 2 MHz on the IP's VDD pin alone
 alterparam vrip=0.05
 reset
 tran 2n 20u 0 2n

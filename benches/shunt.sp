@@ -1,6 +1,4 @@
 bosvc shunt: the bench source's 10 MOhm shunt puts no DC into Y (design review R3)
-* The offset bench's figure with the shunt as the shared sources have it, and with its resistance
-* raised to 1 TOhm (as good as removed); their difference must stay within 10 nA.
 .param code=15
 .include benches/sources.inc
 .include cells/bosvc.spice
@@ -9,11 +7,15 @@ Iin 0 isrc dc 0
 .control
 set wr_singlescale
 set wr_vecnames
+
+* shunt as the shared sources have it
 tran 50n 30u
 let elp = v(vlp) - v(vref)
 let ex1 = v(xdut.x1) - v(vref)
 let r1 = 0.1 / abs(i(vtw1))
 wrdata shunt_on.txt elp ex1 r1
+
+* shunt raised to 1 TOhm, as good as removed
 alter rsrc = 1e12
 tran 50n 30u
 let elp = v(vlp) - v(vref)

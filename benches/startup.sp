@@ -1,6 +1,4 @@
 bosvc startup: VDD, VREF, IREF and the code pins ramp from 0 in 20 us
-* From all nodes at 0 V (uic), code 15; both outputs are written out and bosvc.post gives the time
-* from the start of the ramp after which each stays within 5 mV of its final value.
 .param code=15
 .include benches/sources.inc
 .include cells/bosvc.spice

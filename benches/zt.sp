@@ -1,10 +1,9 @@
 bosvc zt: LP DC transimpedance against R1's own value, at {code}
-* Steps of +0.3 uA and -0.3 uA, each held 20 us (over 10 time constants at code 1); the output is
-* averaged over the last 5 us of each; Zt = (V(-0.3) - V(+0.3)) / 0.6 uA, R1 from its twin.
 .param code=15
 .include benches/sources.inc
 .include cells/bosvc.spice
 Vdd vdd 0 {vdd}
+* +0.3 uA and -0.3 uA, each held 20 us, over ten time constants at code 1
 Iin 0 isrc dc 0 pwl(0 0 1u 0.3u 21u 0.3u 22u -0.3u 42u -0.3u)
 .control
 tran 50n 42u
