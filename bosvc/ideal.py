@@ -1,11 +1,3 @@
-"""The ideal first-order transfers of the LP/HP filter (the CVCII paper's Figure 3, as built here).
-
-    V_LP - VREF = -R1 I_in / (1 + s C1 r_Y)
-    V_HP - VREF = -R2 I_in s C1 r_Y / (1 + s C1 r_Y)
-
-r_Y = 1/(gm1 + gds1) is the Y port's resistance. Both outputs invert: I_in > 0 into IIN pulls
-them below VREF.
-"""
 from __future__ import annotations
 
 import math
@@ -14,24 +6,24 @@ import numpy as np
 
 
 def lp(freq, r1: float, c1: float, r_y: float):
-    """Complex V_LP/I_in (Ohm) at the frequencies given."""
+    """Complex V_LP/I_in in Ohm."""
     s = 2j * math.pi * np.asarray(freq, dtype=float)
     return -r1 / (1 + s * c1 * r_y)
 
 
 def hp(freq, r2: float, c1: float, r_y: float):
-    """Complex V_HP/I_in (Ohm) at the frequencies given."""
+    """Complex V_HP/I_in in Ohm."""
     s = 2j * math.pi * np.asarray(freq, dtype=float)
     return -r2 * s * c1 * r_y / (1 + s * c1 * r_y)
 
 
 def corner(c1: float, r_y: float) -> float:
-    """The ideal -3 dB corner 1/(2 pi C1 r_Y), in Hz."""
+    """1/(2 pi C1 r_Y) in Hz."""
     return 1 / (2 * math.pi * c1 * r_y)
 
 
 def deviation_db(freq, measured, ideal, f_max: float) -> float:
-    """Largest |20 log10 |measured/ideal|| (dB) up to f_max."""
+    """Largest |20 log10 |measured/ideal|| in dB up to f_max."""
     freq = np.asarray(freq, dtype=float)
     keep = freq <= f_max
     if not np.any(keep):

@@ -1,9 +1,3 @@
-"""Measurements on simulated waveforms and responses: product code, with tests in tests/.
-
-Every function checks its input and raises MeasureError where it can't give an answer (missing or
-garbled data, a crossing that is not there, a window outside the record): a check that can't run
-fails, it never returns a zero.
-"""
 from __future__ import annotations
 
 import math
@@ -17,11 +11,8 @@ class MeasureError(ValueError):
 
 
 def read_wrdata(path: str | Path) -> dict[str, np.ndarray]:
-    """Columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
-
-    The first column is the scale (time or frequency). A vector named twice in a row is complex
-    (real, imaginary). Returns {name: array}, the scale under its own name and under 'scale'.
-    """
+    """Columns of an ngspice `wrdata` file (wr_singlescale, wr_vecnames) by name, the scale also
+    under 'scale'. A vector named twice in a row is complex."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such data file")
@@ -62,11 +53,8 @@ def _check_xy(x, y, what: str):
 
 
 def corner_3db(freq, response) -> float:
-    """The first frequency where |response| falls 3.01 dB below its value at the lowest frequency.
-
-    A low-pass corner; interpolated on log frequency and dB. Raises where the response never falls
-    that far, or where it rises by more than 3 dB before (a peak is not a low-pass corner).
-    """
+    """The first frequency where |response| falls 3.01 dB below its value at the lowest frequency,
+    interpolated on log frequency and dB. A peak of more than 3 dB before it is refused."""
     f, h = _check_xy(freq, response, "corner_3db")
     mag = np.abs(h)
     if np.any(mag <= 0) or np.any(f <= 0):
@@ -101,15 +89,10 @@ def unity_feedback_loop(closed):
 
 
 def phase_margin(freq, loop, start_gain: float | None = None) -> tuple[float, float]:
-    """(phase margin in degrees, unity-gain frequency) of a loop gain T(f), negative feedback.
-
-    T is taken as the gain around the loop with the inversion of negative feedback removed, so
-    1 + T = 0 is the edge of stability: PM = 180 + arg T at the first |T| = 1 crossing from above,
-    with the phase unwrapped from the first point considered, where T must lie within 135 degrees
-    of the positive real axis (a loop that inverts there is positive feedback). With start_gain, the record is taken from
-    the first frequency where |T| falls to start_gain: for an estimate of T that is not exact at
-    high loop gain (T = H/(1 - H) with a common-mode term), that point must still have |T| > 1.
-    """
+    """(phase margin in degrees, unity-gain frequency) of T(f), the loop gain without the inversion
+    of negative feedback: 180 + arg T at the first |T| = 1. T must start within 135 degrees of the
+    positive real axis. With start_gain the record starts where |T| first falls to start_gain, for
+    an estimate of T that is not exact at high loop gain."""
     f, t = _check_xy(freq, loop, "phase_margin")
     if start_gain is not None:
         if not start_gain > 1:
@@ -139,7 +122,6 @@ def phase_margin(freq, loop, start_gain: float | None = None) -> tuple[float, fl
 
 
 def _whole_window(t, v, f0: float, cycles: int):
-    """Uniform samples of the last `cycles` whole periods of v(t)."""
     t, v = _check_xy(t, v, "window")
     if f0 <= 0 or cycles < 1:
         raise MeasureError("window: the frequency and the number of cycles must be positive")
@@ -158,8 +140,7 @@ def fourier(t, v, f: float, f0: float, cycles: int) -> complex:
 
 
 def ripple_db(t, v_out, v_supply, f: float, cycles: int) -> float:
-    """Supply rejection at f in dB, 20 log10(|V_out(f)| / |V_supply(f)|), over the last `cycles`
-    periods of f (negative where the output carries less ripple than the supply)."""
+    """20 log10(|V_out(f)| / |V_supply(f)|) over the last `cycles` periods of f."""
     amplitudes = []
     for name, v in (("supply", v_supply), ("output", v_out)):
         amplitude = abs(fourier(t, v, f, f, cycles))
@@ -171,7 +152,7 @@ def ripple_db(t, v_out, v_supply, f: float, cycles: int) -> float:
 
 
 def thd(t, v, f0: float, cycles: int = 10, harmonics: int = 10) -> float:
-    """Total harmonic distortion in percent: harmonics 2..`harmonics` over the fundamental."""
+    """Harmonics 2..`harmonics` over the fundamental, in percent."""
     grid, w = _whole_window(t, v, f0, cycles)
     w = w - np.mean(w)
     amps = [abs(2 * np.mean(w * np.exp(-2j * math.pi * k * f0 * grid))) for k in range(1, harmonics + 1)]
@@ -192,21 +173,15 @@ def window_mean(t, v, t0: float, t1: float) -> float:
 
 
 def offset_current(t, v_out_minus_ref, r1: float, t0: float, t1: float) -> float:
-    """Input-referred offset current (A) of the LP output: (VREF - VLP)/R1, averaged over [t0, t1].
-
-    The LP output is VREF - R1 I_in, so an output error e stands for an input current -e/R1.
-    """
+    """(VREF - VLP)/R1 averaged over [t0, t1], in A, the input current that the output error
+    stands for."""
     if not (r1 > 0 and math.isfinite(r1)):
         raise MeasureError("offset_current: R1 must be a positive number")
     return -window_mean(t, v_out_minus_ref, t0, t1) / r1
 
 
 def settle_time(t, v, tol: float, final_from: float) -> float:
-    """The time after which v stays within tol of its final value (its mean from final_from on).
-
-    Raises if the record has not settled: if the last sample is still outside the band, or if the
-    final stretch itself moves by more than the band.
-    """
+    """The time after which v stays within tol of its mean from final_from on."""
     t, v = _check_xy(t, v, "settle_time")
     if tol <= 0:
         raise MeasureError("settle_time: the band must be positive")
@@ -226,11 +201,9 @@ def settle_time(t, v, tol: float, final_from: float) -> float:
 
 
 def buck_figures(t, v_lp, v_hp, i_pin, r1: float, r2: float, f_ripple: float, periods: int = 10):
-    """(lp_err in A, hp_gain) of the buck bench over the last `periods` whole ripple periods.
-
-    lp_err = |mean(V_LP - VREF)/R1 + mean(I_pin)|: the LP output's error as an input current.
-    hp_gain = |V_HP(f)| / (R2 |I_pin(f)|) at the ripple fundamental f.
-    """
+    """(lp_err in A, hp_gain) over the last `periods` ripple periods, with
+    lp_err = |mean(V_LP - VREF)/R1 + mean(I_pin)| and hp_gain = |V_HP(f)| / (R2 |I_pin(f)|) at the
+    ripple fundamental f."""
     if not (r1 > 0 and r2 > 0):
         raise MeasureError("buck_figures: R1 and R2 must be positive")
     t = np.asarray(t, dtype=float)

@@ -1,11 +1,3 @@
-"""PNG plots of bench data for the README and docs (generated; the figures name their run).
-
-    python3 -m bosvc.plots buck OUT_FOLDER doc/buck_tt.png
-    python3 -m bosvc.plots transfer OUT_FOLDER doc/transfer_tt.png
-
-OUT_FOLDER is the --out folder of a `signoff sim ... --corner tt` run; the data are read from its
-spec/BENCH/tt/ run folder.
-"""
 from __future__ import annotations
 
 import math

@@ -1,9 +1,3 @@
-"""Figures of the benches whose data need more than an ngspice measure.
-
-Run after a deck by the sign-off tool (a bench's `post`) as `python3 -m bosvc.post BENCH`, in the
-project's root, with SIGNOFF_DIR naming the run's folder. Prints `name = number` lines. Any missing
-or garbled file makes it exit non-zero with the reason, and print no figure.
-"""
 from __future__ import annotations
 
 import math
@@ -82,8 +76,8 @@ def _pm(a_file: str, b_file: str) -> tuple[float, float]:
 
 def zf_loop() -> dict:
     d1, d2 = _data("zf1.txt"), _data("zf2.txt")
-    # H/(1 - H) carries the input pair's common-mode gain, which matters only where |T| nears the
-    # pair's CMRR (above 1e4 here): read the loop from |T| = 100 down
+    # read the loop from |T| = 100 down, since H/(1 - H) carries the pair's common-mode gain, which
+    # matters only where |T| nears the pair's CMRR (above 1e4 here)
     pm1, fu1 = phase_margin(d1["frequency"], unity_feedback_loop(d1["h"]), start_gain=100)
     pm2, fu2 = phase_margin(d2["frequency"], unity_feedback_loop(d2["h"]), start_gain=100)
     return {"pm1_deg": pm1, "pm2_deg": pm2, "fu1_mhz": fu1 / 1e6, "fu2_mhz": fu2 / 1e6}
@@ -135,9 +129,8 @@ def psr() -> dict:
 
 
 def transfer() -> dict:
-    """The ideal transfers (C1 and r_Y alone) against the transistors' .ac at codes 15 and 4: the
-    largest LP deviation up to the ideal corner and the largest HP deviation from a decade below it
-    to twice it (dB), the worse of the two codes, and each code's ideal and measured LP corner."""
+    """Largest deviation (dB) of the .ac from the ideal transfers at codes 15 and 4, LP up to the
+    ideal corner and HP from a decade below it to twice it."""
     log = (_folder() / "run.log").read_text()
     out, lp_dev, hp_dev = {}, [], []
     for code in (15, 4):
@@ -159,8 +152,8 @@ def transfer() -> dict:
 
 
 def idac() -> dict:
-    """Worst error of ICY, ICX, 4 ICR and 4 ICB against code x IREF/5 over codes 1..15 (%), and the
-    largest difference between code 0 and code 1 (%), from the lines the deck echoes."""
+    """Worst error of ICY, ICX, 4 ICR and 4 ICB against code x IREF/5 over codes 1..15, and the
+    largest difference between codes 0 and 1, in percent."""
     log = (_folder() / "run.log").read_text()
     rows = {}
     for found in re.finditer(r"^idac_code (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M):
@@ -180,8 +173,6 @@ def idac() -> dict:
 
 
 def _recovery(t, names, d, start: float, end: float) -> float:
-    """Time from `start` until every named output stays within 5 mV of its mean over the last 10 us
-    before `end`."""
     keep = (t >= start) & (t <= end)
     if keep.sum() < 10:
         raise MeasureError(f"no data between {start:g} and {end:g} s")

@@ -22,7 +22,7 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# a device from the kit's generator, placed with its centre at x y; its geometry is kept in ::dev
+# kit device centred at x y
 proc device {name type w l nf x y} {
     set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf guard 1 conn_gates 0 \
                   topc 1 botc 0 viagate 0 viasrc 100 viadrn 100 set_y_to_guard 0.45]
@@ -36,7 +36,7 @@ proc device {name type w l nf x y} {
 
 proc dv {name key} { dict get [dict get $::dev $name] $key }
 
-# x of contact stripe i (0..nf) and of gate j (1..nf)
+# stripe i and gate j positions
 proc sx {name i} { expr {[dv $name x] + ($i - [dv $name nf] / 2.0) * [dv $name p]} }
 proc gx {name j} { expr {[dv $name x] + ($j - 0.5 - [dv $name nf] / 2.0) * [dv $name p]} }
 proc stripe_top {name} { expr {[dv $name yc] + [dv $name w] / 2.0 - 0.03} }
@@ -45,14 +45,14 @@ proc gate_y {name} { expr {[dv $name yc] + [dv $name w] / 2.0 + 0.22} }
 proc ring_top {name} { expr {[dv $name y] + [dv $name ry] - 0.08} }
 proc ring_bot {name} { expr {[dv $name y] - [dv $name ry] + 0.08} }
 
-# gate pads j0..j1 joined by metal1 (the generator draws one pad a finger)
+# metal1 across gate pads j0..j1
 proc gate_strap {name j0 j1} {
     set y [gate_y $name]
     set h [expr {[dv $name p] / 2 - 0.17}]
     rect m1 [expr {[gx $name $j0] - $h}] [expr {$y - 0.08}] [expr {[gx $name $j1] + $h}] [expr {$y + 0.08}]
 }
 
-# a stub is a metal2 line from a terminal at x y1 to the net's track; tracks are metal3
+# terminals, wired later by track
 proc stub {net x y} { dict lappend ::stubs $net [list $x $y] }
 proc sd {net name args} { foreach i $args { dict lappend ::sdstubs $net [list $name $i] } }
 proc gate {net name j} {
@@ -65,7 +65,7 @@ proc body {net name x side} {
     stub $net $x $y
 }
 
-# track: a metal3 line at y for net; every stub and contact stripe of the net reaches it
+# metal3 track of a net
 proc track {net y {width 0.38}} {
     set xs {}
     if {[dict exists $::sdstubs $net]} {
@@ -112,9 +112,8 @@ proc begin {cell} {
     set ::lines {}
 }
 
-# the margins to two kit rules, from the script's own geometry (the kit's deck judges them):
-# LU.b, the largest distance from the N+ of an NMOS (outside any NWell) to its p+ guard ring, and
-# the smallest space beside a metal3 line wider than 0.39 um over a run above 1 um
+# margins to LU.b and wide-line space
+# printed only (the kit's deck judges both rules), with an NMOS's N+ measured to its own guard ring.
 proc margins {cell} {
     set lub 0
     dict for {name d} $::dev {
@@ -150,7 +149,7 @@ proc finish {cell ports} {
     select top cell
     save $cell
     gds write $cell
-    # the isolated p-wells, for the extraction step (Magic extracts no isolbox)
+    # isolated p-wells for the extraction step, since magic extracts no isolbox
     if {[llength $::iso]} {
         set f [open $cell.isolbox w]
         puts $f [join $::iso \n]
@@ -158,7 +157,7 @@ proc finish {cell ports} {
     }
 }
 
-# a gate via lifted off the pad, for gates so short that a via on the pad comes near the stripes
+# gate via lifted off the pad, for gates so short that a via on the pad comes near the stripes
 proc gate_high {net name j} {
     set x [gx $name $j]
     set y [expr {[gate_y $name] + 0.18}]
@@ -168,8 +167,9 @@ proc gate_high {net name j} {
 }
 
 
-# an isolated p-well for device NAME: nBuLay under a 0.9 um NWell ring (nmosi.d asks 0.62 um of
-# NWell over nBuLay) with its n+ tie, 1.65 um clear of the device's p+ ring (NW.f1, nmosi.b)
+# isolated p-well around a device
+# the nBuLay edge sits 1.65 um out from the device's p+ ring for nmosi.b and NW.f1, under a 0.9 um
+# NWell ring with its n+ tie (nmosi.d asks 0.62 um).
 proc isolate {name net} {
     set m 1.65
     set x0 [expr {[dv $name x] - [dv $name rx] - $m}]
@@ -198,7 +198,7 @@ proc isolate {name net} {
     lappend ::iso [format "%s VDD VSS isolbox w=%.3fu l=%.3fu" $net [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
-# a p+ substrate tie ring (VSS) with its metal1, centred on the box x0 y0 x1 y1
+# p+ substrate ring on a box
 proc subring {x0 y0 x1 y1} {
     foreach {u0 v0 u1 v1 dir} [list $x0 $y0 $x0 $y1 v $x1 $y0 $x1 $y1 v $x0 $y0 $x1 $y0 h $x0 $y1 $x1 $y1 h] {
         rect m1 [expr {$u0 - 0.085}] [expr {$v0 - 0.085}] [expr {$u1 + 0.085}] [expr {$v1 + 0.085}]
@@ -211,8 +211,7 @@ proc subring {x0 y0 x1 y1} {
     }
 }
 
-# bosvc_ystage: M1 in two halves about its replica M2, each in its own isolated p-well with its
-# body on its own source; a dummy finger at each outer end
+# bosvc_ystage, M1 in halves about M2
 begin bosvc_ystage
 device m1a sg13_hv_nmos 3.3 1 3 -12.0 0
 isolate m1a Y
@@ -252,7 +251,7 @@ track VDD -6.4
 track VSS -7.1
 finish bosvc_ystage {Y D R VREF VDD VSS}
 
-# a dummy's gate pad j tied in metal2 to its contact stripe i
+# dummy gate j tied to stripe i
 proc tie {name j i} {
     set x [sx $name $i]
     set g [gx $name $j]
@@ -262,8 +261,9 @@ proc tie {name j i} {
     rect m2 [expr {$x - 0.1}] [stripe_top $name] [expr {$x + 0.1}] $y
 }
 
-# a common-centroid pair in one device of 4k + 2 fingers: drains A BB AA .. BB A between shared
-# sources, a dummy on A beyond each end; with ga equal to gb (a diode mirror, ga on A) one strap
+# common-centroid pair in 4k + 2 fingers
+# drains run A BB AA .. BB A between shared sources, with a dummy on A at each end. a diode mirror
+# (ga equal to gb) takes one strap.
 proc abba {name da db s ga gb} {
     set nf [dv $name nf]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -294,8 +294,8 @@ proc abba {name da db s ga gb} {
     tie $name $nf $nf
 }
 
-# a straight rppd centred at x y, its guard ring kept as the body tie; with vias 0 the generator
-# leaves each head a 0.16 um strip of metal1, so it is widened over the head
+# rppd centred at x y
+# each head's metal1 is widened, since with vias 0 the generator leaves it a 0.16 um strip.
 proc resistor {name w l x y} {
     set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 vias 0]
     box values ${x}um ${y}um ${x}um ${y}um
@@ -314,7 +314,7 @@ proc head {net name side} {
     stub $net [dv $name x] [head_y $name $side]
 }
 
-# a cap_cmim centred at x y: bottom plate Metal5, top plate TopMetal1
+# cap_cmim centred at x y
 proc mim {name w l x y} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l wmax $w lmax $l]
     box values ${x}um ${y}um ${x}um ${y}um
@@ -332,8 +332,9 @@ proc via34 {x y} {
     rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# the plates reached from the net's last track, beside the cap's left edge: the bottom plate by a
-# Metal5 tab, the top plate by TopMetal1 out onto a Metal5 island 1 um clear of the bottom plate
+# cap plate from the net's track
+# the bottom plate (Metal5) takes a Metal5 tab, and the top plate comes out on TopMetal1 onto a
+# Metal5 island 1 um clear of the bottom plate.
 proc plate {net name side} {
     lassign [dict get $::tracks $net] x0 x1 y
     set e [expr {[dv $name x] - [dv $name w] / 2.0 - 0.6}]
@@ -351,8 +352,7 @@ proc plate {net name side} {
     via34 $x $y
 }
 
-# bosvc_yxmirror: M3/M4 in one row (drains A B B A, sources at the ends, a dummy each end),
-# cascodes and the bias diode in the row above
+# bosvc_yxmirror, cascodes above the pair
 begin bosvc_yxmirror
 device m34 sg13_hv_pmos 12 5 10 0 0
 gate_strap m34 2 9
@@ -391,12 +391,11 @@ stub VDD -28.2 19.8
 track VDD 19.8 0.6
 finish bosvc_yxmirror {IN OUT BC VDD}
 
-# bosvc_idac: rows from the bottom: output sinks, their cascodes beside the pmos mirror,
-# dac and reference units, unit cascodes with switches and bias, fixed bias units
+# bosvc_idac, rows from the bottom
 begin bosvc_idac
 
 # output sinks and diode
-# drains X Y N N Y X, then ICB at the end stripe; a dummy on ICB there would load it with its gate
+# ICB takes the end stripe without a dummy, whose gate would load it.
 device sink sg13_hv_nmos 7.5 16 14 0.0 4.555
 gate_strap sink 2 14
 gate N sink 8
@@ -419,7 +418,7 @@ foreach {name out in x gj bj} {xmcx ICX nX -8.3 2 1 xmcn1 N nN1 0 4 1 xmcy ICY n
 }
 
 # pmos stacked diode and mirror
-# drains P1 P2 P2 P1, then ICR at the end stripe (no dummy there, as for ICB)
+# ICR takes the end stripe without a dummy, as ICB does.
 device pm sg13_hv_pmos 15 8 10 -84.32 23.005
 gate_strap pm 2 10
 gate SUM pm 5
@@ -442,7 +441,7 @@ sd nP2 pc2 0 2 4
 sd N pc2 1 3
 body nP2 pc2 [gx pc2 1] top
 
-# both sides tie the sink sources' track, kept wide, to the upper rails
+# sink row tracks, VSS wide and tied up at both sides
 stub VSS -134 80.6
 stub VSS 134 80.6
 track VSS -0.9 1.2
@@ -455,7 +454,7 @@ track ICX 13.3
 track ICY 14.0
 
 # dac and reference units
-# two halves about x = 0; U0 and one XMR finger take the inner ends, dummies the outer ones
+# halves about x = 0, with MU0 and one finger of MR at the inner ends
 device dacl sg13_hv_nmos 6 9 12 -57.67 41.255
 gate_strap dacl 2 12
 gate IREF dacl 6
@@ -536,7 +535,7 @@ sd VSS nr 0 2
 sd CLR nr 1
 body VSS nr [sx nr 0] bot
 
-# cascode bias: VC and VCN diodes, the pmos copies that feed them
+# cascode bias, VC and VCN
 foreach {name type w l x y d g src bx} {
     xmvc sg13_hv_nmos 1.4 10 67.05 57.505 VC VC VSS gx
     pb3 sg13_hv_pmos 4 4 96.96 58.805 VCN PB VDD gx
@@ -578,7 +577,7 @@ track VSS 54.3 0.6
 track VDD 55.2 0.6
 
 # fixed bias units
-# halves about x = 0 as in the dac row; XMBN and one XMIB3 finger take the inner ends
+# halves as in the dac row, with MBN and one finger of MIB3 at the inner ends
 device ibl sg13_hv_nmos 6 9 14 -67.05 76.005
 gate_strap ibl 2 14
 gate IREF ibl 7
@@ -619,16 +618,15 @@ stub VSS 134 80.6
 track VSS 80.6 0.6
 finish bosvc_idac {IREF D3 D2 D1 D0 ICY ICX ICR ICB IB1 IB2 IB3 VDD VSS}
 
-# bosvc_zfollower: bottom row the nmos mirror and the output device, then the pmos input pair in its
-# own n-well, then the pmos bias row; the nulling rppd and the miller cap at the right
+# bosvc_zfollower, rows from the bottom
 begin bosvc_zfollower
 set np 3
 set nmir 2
 set bias {OUT OUT OUT OUT tail IB tail OUT OUT OUT OUT}
 
 # mirror and output device
-# each side of the mirror (24/4 um, 3 fingers in the schematic) is drawn as 2 nmir fingers,
-# since an odd count a side has no common centroid
+# each mirror side (3 fingers in the schematic) is drawn as 2 nmir fingers, since an odd count a
+# side has no common centroid.
 device mir sg13_hv_nmos [expr {24.0 / (2 * $nmir)}] 4 [expr {4 * $nmir + 2}] 0 -1.0
 abba mir nm n1 VSS nm nm
 body VSS mir [sx mir 2] bot
@@ -646,20 +644,20 @@ body VSS rz [expr {[dv rz x] - 1.0}] bot
 head n1 rz bot
 mim cc 44 44 [expr {$edge + 29.5}] 13.0
 
-# bottom tracks; the output drains tie up to the output track above the pair
+# bottom tracks, OUT tied up above the pair
 stub OUT [expr {$edge + 0.6}] 16.9
 track VSS -7.6 0.6
 track OUT -8.4
 plate OUT cc bot
 
-# input pair, body on tail in its own n-well
+# input pair in its own n-well
 device pair sg13_hv_pmos 8 2 [expr {4 * $np + 2}] 0 10.0
 abba pair nm n1 tail OUT IN
 body tail pair [sx pair 2] top
 track nm 3.6
 track n1 4.3
 
-# bias row: drains of IB diode, tail and output source in common centroid, one 8/2 um unit a finger
+# bias row in common centroid
 device bias sg13_hv_pmos 8 2 [expr {2 * [llength $bias] + 2}] 0 23.0
 set nf [dv bias nf]
 gate_strap bias 2 [expr {$nf - 1}]
@@ -675,7 +673,7 @@ for {set i 0} {$i <= $nf} {incr i} {
 }
 body VDD bias [sx bias 1] top
 
-# tracks between the pair and the bias row, and above it
+# tracks about the bias row
 stub OUT [expr {$edge + 0.6}] 16.9
 track IN 15.5
 track tail 16.2

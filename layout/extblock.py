@@ -2,8 +2,8 @@ import sys
 
 import klayout.db as db
 
-# Magic writes rppd without EXTBlock (111/0), and lvs then takes the resistor for no device: draw it
-# over each body, as wide as the SalBlock and as long as the poly
+# magic writes rppd without the EXTBlock (111/0) that lvs needs, so it is drawn over each body, as
+# wide as the SalBlock and as long as the poly
 for path in sys.argv[1:]:
     layout = db.Layout()
     layout.read(path)

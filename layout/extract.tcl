@@ -13,7 +13,7 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -o $cell.magic.spice
 
-# magic leaves each nBuLay a node of its own: it is the NWell ring's, which is tied to VDD
+# each nBuLay is its NWell ring's node, which is tied to VDD
 set f [open $cell.magic.spice]
 set text [read $f]
 close $f
@@ -25,8 +25,7 @@ foreach line [split $text \n] {
 }
 set text [join $kept \n]
 
-# magic extracts no isolbox: each isolated p-well is added as the kit's isolbox, sized from the
-# drawn nBuLay (CELL.isolbox, written by core.tcl)
+# isolbox lines from the drawn nBuLay, since magic extracts none
 set f [open $cell.isolbox]
 set boxes [split [string trim [read $f]] \n]
 close $f
@@ -38,8 +37,7 @@ set f [open $cell.extracted.spice w]
 puts -nonewline $f $text
 close $f
 
-# the same devices without the parasitic capacitors and the dummies (drain on source), for the
-# stand-in device match
+# netlist for the stand-in match, without capacitors and dummies
 set f [open $cell.lvs.spice w]
 foreach line [split $text \n] {
     if {[string match C* $line]} continue

@@ -1,12 +1,8 @@
-"""Wiring capacitance on a port net of an extracted cell: the sum of the netlist's capacitors that
-touch it, to any other net.
-
-    python3 layout/netcap.py NETLIST NET [NET ...]
-"""
 import re
 import sys
 
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+USAGE = "usage: python3 layout/netcap.py NETLIST NET [NET ...]"
 
 
 def value(word: str) -> float:
@@ -18,7 +14,7 @@ def value(word: str) -> float:
 
 def main(argv: list[str]) -> int:
     if len(argv) < 2:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     path, nets = argv[0], [net.lower() for net in argv[1:]]
     total = dict.fromkeys(nets, 0.0)
@@ -27,6 +23,7 @@ def main(argv: list[str]) -> int:
     if not lines:
         print(f"netcap: {path} holds no capacitor", file=sys.stderr)
         return 1
+    # every capacitor on the net, to any other net
     for words in lines:
         a, b = words[1].lower(), words[2].lower()
         for net in nets:

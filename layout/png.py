@@ -1,7 +1,3 @@
-"""PNG of each drawn cell for the docs, from build/layout/CELL.gds with the kit's layer colours.
-
-    $PYTHON_EXE layout/png.py CELL ... (writes doc/layout_CELL.png)
-"""
 import os
 import sys
 

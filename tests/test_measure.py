@@ -1,4 +1,3 @@
-"""Tests of bosvc.measure and bosvc.ideal on signals with known answers."""
 import math
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from bosvc.measure import (MeasureError, buck_figures, corner_3db, fourier, loop
 CASES = Path(__file__).parent / "cases"
 
 
-# ---- reading data -------------------------------------------------------------------------------
+# reading data
 
 def test_read_good_file_complex_and_real():
     d = read_wrdata(CASES / "ac_good.txt")
@@ -28,7 +27,7 @@ def test_read_bad_files_fail(name):
         read_wrdata(CASES / name)
 
 
-# ---- corner -------------------------------------------------------------------------------------
+# corner
 
 def first_order(f, fc, gain=-5e4):
     return gain / (1 + 1j * f / fc)
@@ -70,7 +69,7 @@ def test_corner_fails_on_garbled_input():
         corner_3db([1, 2, 3], [1, np.nan, 0.5])
 
 
-# ---- loop gain and phase margin -----------------------------------------------------------------
+# loop gain and phase margin
 
 def two_pole_loop(f, a0, p1, p2):
     return a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
@@ -81,21 +80,19 @@ def test_phase_margin_of_two_pole_loop():
     a0, p1, p2 = 1e4, 1e3, 1e7
     t = two_pole_loop(f, a0, p1, p2)
     pm, fu = phase_margin(f, t)
-    # exact: |T(fu)| = 1
-    fu_exact = fu
-    assert abs(two_pole_loop(fu_exact, a0, p1, p2)) == pytest.approx(1, rel=1e-2)
+    assert abs(two_pole_loop(fu, a0, p1, p2)) == pytest.approx(1, rel=1e-2)
     expected = 180 - math.degrees(math.atan(fu / p1) + math.atan(fu / p2))
     assert pm == pytest.approx(expected, abs=0.3)
     assert 45 < pm < 60
 
 
 def test_loop_gain_from_two_injections_sign():
-    # a unilateral loop: inverting stage (-A1) at A->B and a follower (+k) at B->A
+    # an inverting stage from A to B and a follower back
     f = np.logspace(2, 9, 400)
     a = -1e3 / (1 + 1j * f / 1e4)          # v(B)/v(A)
     b = 0.9 / (1 + 1j * f / 2e7)           # v(A)/v(B)
     t = loop_gain(a, b)
-    assert t[0].real > 0                    # negative feedback: T positive at low frequency
+    assert t[0].real > 0                    # negative feedback
     pm, fu = phase_margin(f, t)
     expected = 180 - math.degrees(math.atan(fu / 1e4) + math.atan(fu / 2e7))
     assert pm == pytest.approx(expected, abs=0.3)
@@ -138,7 +135,7 @@ def test_phase_margin_fails_without_crossing():
         phase_margin(f, 0.5 * np.ones_like(f, dtype=complex))
 
 
-# ---- THD and Fourier ----------------------------------------------------------------------------
+# THD and Fourier
 
 def sine_record(f0=100e3, cycles=12, h2=0.0, h3=0.0, n=6000, jitter=True):
     t = np.linspace(0, cycles / f0, n)
@@ -208,7 +205,7 @@ def test_ripple_db_fails_without_ripple_or_record():
         ripple_db(t, out, supply, 2e6, cycles=20)
 
 
-# ---- averages, offset, settling -----------------------------------------------------------------
+# averages, offset, settling
 
 def test_window_mean_on_uneven_steps():
     t = np.array([0, 1, 1.5, 4, 10.0])
@@ -243,12 +240,12 @@ def test_settle_time_fails_when_not_settled():
         settle_time(t, t * 1e3, 5e-3, 90e-6)
 
 
-# ---- buck figures -------------------------------------------------------------------------------
+# buck figures
 
 def buck_record(lp_error=0.0, hp_gain=0.8, r=50e3):
     t = np.linspace(0, 20e-6, 20001)
     phase = (t * 2e6) % 1
-    i_pin = 1e-6 + 2e-6 * np.where(phase < 0.5, 2 * phase, 2 - 2 * phase) - 1e-6  # 0..2 uA, mean 1 uA
+    i_pin = 2e-6 * np.where(phase < 0.5, 2 * phase, 2 - 2 * phase)  # 0..2 uA, mean 1 uA
     v_lp = -r * (1e-6 - lp_error) * np.ones_like(t)
     fund = fourier(t, i_pin, 2e6, 2e6, 10)
     v_hp = -hp_gain * r * abs(fund) * np.cos(2 * math.pi * 2e6 * t + np.angle(fund))
@@ -270,7 +267,7 @@ def test_buck_figures_catch_sign_and_wrong_resistor():
     assert gain == pytest.approx(0.4, rel=1e-3)
 
 
-# ---- ideal transfers ----------------------------------------------------------------------------
+# ideal transfers
 
 def test_ideal_transfers_sum_to_r_and_cross_at_corner():
     f = np.array([1e3, 1.1e6, 1e8])

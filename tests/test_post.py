@@ -1,5 +1,3 @@
-"""Tests of bosvc.post: the figures that pick a worst case pick it in either order, and a missing or
-garbled file fails the bench instead of printing a figure."""
 import math
 
 import numpy as np
