@@ -168,8 +168,8 @@ proc gate_high {net name j} {
 
 
 # isolated p-well around a device
-# the nBuLay edge sits 1.65 um out from the device's p+ ring for nmosi.b and NW.f1, under a 0.9 um
-# NWell ring with its n+ tie (nmosi.d asks 0.62 um).
+# at m = 1.65 um the nBuLay encloses the device's p+ active by 1.58 um (nmosi.b asks 1.24 um), and
+# its 0.9 um NWell ring (nmosi.d asks 0.62 um) keeps 0.68 um from that active (NW.f1 asks 0.62 um).
 proc isolate {name net} {
     set m 1.65
     set x0 [expr {[dv $name x] - [dv $name rx] - $m}]
