@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, corner_3db, read_wrdata, thd
+from .measure import MeasureError, corner_3db, hp_corner, read_wrdata, thd
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -426,10 +426,7 @@ class Model:
         return corner_3db(GRID, self.lp(code, i_dc))
 
     def corner_hp(self, code: int) -> float:
-        """The HP -3 dB corner: where |V_HP| falls 3 dB below its mid-band peak, from above."""
-        h = np.abs(self.hp(code))
-        k = int(np.argmax(h))
-        return corner_3db(GRID[k::-1], h[k::-1])
+        return hp_corner(GRID, self.hp(code))
 
     def c_t(self, code: int) -> float:
         y = self.y_external(code)

@@ -7,28 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, corner_3db, read_wrdata
+from .measure import MeasureError, corner_3db, hp_corner, read_wrdata
 
 CODES = range(1, 16)
-
-
-def hp_corner(freq, response) -> float:
-    """The lower -3 dB frequency of a high-pass response: where |response| falls 3.01 dB below its
-    largest value, going down in frequency from there.
-
-    The reference is the largest gain in the record, so the record must pass it: raises where the
-    largest gain sits at either end.
-    """
-    f, h = np.asarray(freq, dtype=float), np.asarray(response)
-    if f.ndim != 1 or f.shape != h.shape or f.size < 3:
-        raise MeasureError("hp_corner: the scale and the data differ in shape or hold under three points")
-    if np.any(f <= 0):
-        raise MeasureError("hp_corner: zero or negative frequency")
-    peak = int(np.argmax(np.abs(h)))
-    if peak == 0 or peak == f.size - 1:
-        raise MeasureError("hp_corner: the largest gain is at an end of the record (no passband inside it)")
-    # on 1/f, rising from the peak downward in frequency, the corner is corner_3db's low-pass one
-    return 1 / corner_3db(1 / f[peak::-1], h[peak::-1])
 
 
 def least_step(values) -> float:

@@ -1,7 +1,7 @@
 # Test inputs
 
-Each file is a small ngspice `wrdata` record in the benches' format (wr_singlescale, wr_vecnames),
-typed in by hand. The measurement tests read it and expect the outcome in the table.
+Most files are small ngspice `wrdata` records in the benches' format (wr_singlescale, wr_vecnames),
+typed in by hand; the tests read each and expect the outcome in the table.
 
 | file | content | expected |
 |---|---|---|
@@ -10,3 +10,6 @@ typed in by hand. The measurement tests read it and expect the outcome in the ta
 | `short_row.txt` | a row with a column missing | fails |
 | `nan.txt` | a row holding nan | fails |
 | `header_only.txt` | a header and no data | fails |
+| `sweep_first_order.txt` | a first-order LP and HP response at 20 points a decade, written by `make_sweep_case.py` | the sweep's known corners |
+| `model_devices.spice` | an extracted subcircuit: two fingers of one device, a dummy, a device of its own | two devices, areas summed |
+| `model_sens.txt` | a sensitivity run: the nominal row and one threshold step on each of those devices | the sigma worked out in the test |
