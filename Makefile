@@ -1,4 +1,4 @@
-# bosvc: the targets. `make test` is the project's test command (what CI runs).
+# bosvc targets; `make check` is the test command that CI runs
 SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
