@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := bosvc_ystage bosvc_yxmirror bosvc_idac bosvc_zfollower
 
-.PHONY: all setup demo check test pytest layout ystage-lvs png signoff pending sim buck transfer r8 sweep crossings clean
+.PHONY: all setup demo check test pytest layout ystage-lvs png signoff pending sim buck transfer r8 sweep datasheet crossings clean
 
 all: test
 
@@ -88,6 +88,16 @@ r8: layout
 # three locked corners (results in the datasheet)
 sweep: layout
 	signoff sim signoff/bosvc.toml code_sweep --corner tt,ss_cold,ff_hot -j 2 --out build/sweep
+
+# the datasheet's curves outside CI (doc/datasheet_*.png, figures in build/sheet/datasheet.txt): the
+# model at each corner and across temperature beside the code sweep, thd points, .noise and the
+# 40-sample offset run on transistors
+datasheet: layout
+	signoff sim signoff/bosvc.toml model code_sweep --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/sheet/main
+	signoff sim signoff/bosvc.toml noise offset --corner tt -j $(JOBS) --out build/sheet/tt
+	signoff sim signoff/bosvc.toml model --corner tt --at temp=-40,85,125 -j $(JOBS) --out build/sheet/temp
+	signoff sim signoff/bosvc.toml thd_code --corner tt,ss_cold --at code=1,2,4,8,15 --at ipp=0.5u,1u,2u,5u -j $(JOBS) --out build/sheet/thd
+	$(PYTHON) -m bosvc.sheet build/sheet doc
 
 # the crossings outside CI: every bench that a row uses, at the five crossing corners of
 # signoff/crossings/corners.toml, no mismatch (results in README). The configuration is written under

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn (findings R1 to R8), the plan
 were read again for cases that no row exercised (cases C1 to C3), and the landed release 0.1
 schematic was simulated by a reader who had no part in the design (findings F1 to F3). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. Results are in the README.
+covers it. Results are in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,8 @@ covers it. Results are in the README.
      - M1's body at VSS gives r_Y = 1/(gm + gmb): corner 1.43-1.6 MHz at ff_hot
      - serious
      - M1 and M2 each in an isolated p-well with the body on its own source
-     - bench ystage, own row ystage_body; planted fault ystage_body_vss
+     - bench ystage, own row ystage_body; the model's own row model_body (g_Y over 4 g_R from
+       the ystage block run); planted fault ystage_body_vss, which fails both
    * - R3
      - the source's 10 MOhm returned to ground puts 165 nA into Y: ratio 5.2-6.0 at code 1
      - serious
@@ -36,7 +37,8 @@ covers it. Results are in the README.
      - corner budget without C_src, the isolated p-well's junction and Z_Y2: model off by 7-10 %
      - serious
      - C_t = C1 + C_Y + C_src; Z_Y2(1 MHz) budgeted at 120 Ohm in the ibuffer
-     - bench ib_loop prints zy2_ohm; bench transfer, own rows transfer_lp and transfer_hp
+     - bench ib_loop prints zy2_ohm; bench transfer, own rows transfer_lp and transfer_hp; the
+       model bench takes C_t and Z_Y2(f) from block runs, row model_corner at every corner
    * - R5
      - lp_zt at code 1 with a 120 um2 Y-to-X mirror: mean - 3 sigma -3.0 to -3.4 %
      - serious
