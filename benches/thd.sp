@@ -1,10 +1,11 @@
-bosvc thd: LP THD for a 5 uA peak-to-peak sine at 100 kHz, code 15
-* Two cycles to settle, then ten whole cycles written out; bosvc.post takes the harmonics 2 to 10.
-.param code=15
+bosvc thd: LP THD for a sine of {ipp} peak-to-peak at 100 kHz, at {code}
+.param code=15 ipp=5u
 .include benches/sources.inc
 .include cells/bosvc.spice
 Vdd vdd 0 {vdd}
-Iin 0 isrc dc 0 sin(0 2.5u 100k)
+Iin 0 isrc dc 0 sin(0 {ipp/2} 100k)
+
+* two cycles to settle, then ten whole cycles for harmonics 2 to 10
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn (findings R1 to R8), the plan and specification
 were read again for cases that no row exercised (cases C1 to C3), and the landed release 0.1
-schematic was simulated by a reader who had no part in the design (findings F1 to F3). Each row
+schematic was simulated by a reader who had no part in the design (findings F1 to F5). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Results are in the README.
 
@@ -97,3 +97,21 @@ covers it. Results are in the README.
      - moderate
      - X1's drawn wiring kept short (metal3 from the mirror's output to the follower's input)
      - the rows run on the extracted core; X1's extracted capacitance in the README
+   * - F4
+     - thd bench (5 uA peak-to-peak at 100 kHz) at code 4 gives 4.9 % at tt and 7.5 % at ss_cold,
+       and 1.3 % and 2.0 % at code 8, so the stated linear range is not linear below code 15
+     - serious
+     - the input amplitude is rated per code for 1 % LP THD at 100 kHz with margin at ss_cold, from
+       0.08 uA peak-to-peak at code 1 to 5 uA at code 15, and the thd bench takes the amplitude as
+       a parameter
+     - bench thd_code, own row thd_code4 (code 4 at its rated 0.6 uA peak-to-peak) at every corner,
+       beside the locked row thd at code 15
+   * - F5
+     - C_t = C1 + C_Y + C_src, so the sense source's capacitance moves the corner, and its shunt
+       takes a share r_Y/R_src of the signal at low codes. With 0.5 pF the code-15 corner reads
+       1.41 MHz at ff_hot (x = -0.05), and with 4 pF 0.686 MHz at ss_cold (x = +0.4)
+     - moderate
+     - the source is rated from 1 to 2.5 pF with a shunt of at least 5 MOhm, and the bench source's
+       resistance and capacitance are parameters (10 MOhm and 1 pF by default)
+     - bench lp_src, own rows lp_corner_src_min, lp_corner_src_max and corner_ratio_src at every
+       corner; lp_zt at code 1 with 5 MOhm (40 samples at tt) outside CI

@@ -220,3 +220,52 @@ First design (NMOS pair, PMOS output; replaced for F1), from its block bench:
 - **LP corner at the ff cold crossing.** With the drawn core, lp_corner_top_dc read 1.402 MHz at
   ff, 3.6 V, -40 C with x = -0.05 (limit 1.4). Fix: the follower's Miller capacitor from 2.65 to
   2.90 pF (44 um square), 1.393 MHz there; the ratio at ss_cold, x = -0.05, falls from 6.35 to 6.30.
+
+## Input ratings (review F4 and F5)
+Figures in this section are from `signoff sim signoff/bosvc.toml BENCH --corner CORNER --at ...` on
+the extracted core, without mismatch unless a note gives the samples. The crossings are the five
+corners of `make crossings`, run on the same benches.
+
+- **LP THD at lower codes (review F4).** 5 uA peak-to-peak at 100 kHz gave 4.9 % at code 4 and tt
+  and 7.5 % at ss_cold. Cause: the class-A r_Y against C_t, whose THD grows with I/Icon and with
+  f/f_c, and both grow as the code falls. Fix: the amplitude is rated per code, at about 70 % of the
+  amplitude that gives 1 % at ss_cold, and never above 5 uA. THD is proportional to the amplitude
+  within 6 % over the runs below, so two amplitudes a code and corner bracket 1 % and the amplitude
+  is interpolated. For codes 11 and 15 at tt and ff_hot both runs stay below 1 % (at 3 and 5 uA, and
+  at 5 and 7.5 uA), and the figure is extrapolated.
+
+  | code | for 1 % at tt (uA pk-pk) | at ss_cold | at ff_hot | rated (uA pk-pk) | THD at rated, tt / ss_cold / ff_hot |
+  |---|---|---|---|---|---|
+  | 1 | 0.140 | 0.110 | 0.187 | 0.08 | 0.57 / 0.73 / 0.43 % |
+  | 2 | 0.386 | 0.288 | 0.531 | 0.2 | 0.52 / 0.69 / 0.38 % |
+  | 3 | 0.745 | 0.545 | 1.04 | 0.4 | 0.53 / 0.73 / 0.38 % |
+  | 4 | 1.20 | 0.867 | 1.69 | 0.6 | 0.49 / 0.69 / 0.35 % |
+  | 6 | 2.36 | 1.68 | 3.34 | 1.2 | 0.50 / 0.71 / 0.35 % |
+  | 8 | 3.78 | 2.68 | 5.39 | 2 | 0.51 / 0.74 / 0.36 % |
+  | 11 | 6.5, extrapolated | 4.48 | 9.4, extrapolated | 3 | 0.45 / 0.66 / 0.32 % |
+  | 15 | 10.8, extrapolated | 7.38 | 15.7, extrapolated | 5 | 0.45 / 0.66 / 0.31 % |
+
+  A code between two rows takes the rated amplitude of the row below it (codes 4 and 5: 0.6 uA,
+  6 and 7: 1.2 uA, 8 to 10: 2 uA, 11 to 14: 3 uA). At ss_cold the codes between the rows read
+  0.48 % (code 5), 0.55 % (7), 0.61 and 0.51 % (9, 10) and 0.57, 0.50 and 0.44 % (12 to 14). Row
+  thd_code4 holds code 4 at 0.6 uA. At the five crossings it reads 0.35-0.60 %.
+- **Least source capacitance (review F5).** Cause: C_t = C1 + C_Y + C_src, so less capacitance at
+  the source raises the code-15 corner. At ff_hot with x = -0.05 the corner read 1.376 MHz with 1 pF,
+  1.410 MHz with 0.5 pF and 1.444 MHz with none (limit 1.4). Fix: the source is rated at no less than
+  1 pF, and a source with less is made up to 1 pF at the pin. The margin is the one that the corner
+  rows already had with the bench's 1 pF (1.377 MHz at ff_hot, 1.393 MHz at the ff cold crossing).
+- **Most source capacitance.** At ss_cold with x = +0.4 the corner read 0.769 MHz with 1 pF,
+  0.739 with 2 pF, 0.713 with 3 pF and 0.686 with 4 pF. At 3 pF the ss hot crossing read 0.706 MHz,
+  less than 1 % from the limit. Fix: rated up to 2.5 pF (0.726 MHz at ss_cold, 0.720 at ss hot).
+- **Least shunt resistance.** The shunt takes a share r_Y/R_src of the signal, about 0.4 % at code 1
+  with 10 MOhm. lp_zt at code 1 and tt read -0.05 % with 10 MOhm, -0.46 % with 5 MOhm and -1.71 %
+  with 2 MOhm (no mismatch). With a sigma of 0.54 % the 2 MOhm case would fall below -3 %. The ratio
+  at ss_cold (x = -0.05, 0.5 pF) read 6.28, 6.26 and 6.20 with 10, 5 and 2 MOhm. Fix: the shunt is
+  rated at no less than 5 MOhm. It costs lp_zt margin at code 1 (40 samples at tt): mean -3 sigma
+  falls from -1.62 % to -2.03 % (and mean +3 sigma from +1.64 % to +1.20 %).
+
+  | row (bench lp_src, 5 MOhm) | tt | ss_cold | ff_hot | five crossings |
+  |---|---|---|---|---|
+  | lp_corner_src_min, 1 pF, x = -0.05 | 1.243 MHz | 1.073 MHz | 1.377 MHz | 1.052-1.393 MHz |
+  | lp_corner_src_max, 2.5 pF, x = +0.4 | 0.832 MHz | 0.726 MHz | 0.911 MHz | 0.720-0.920 MHz |
+  | corner_ratio_src, 1 pF, x = -0.05 | 6.55 | 6.28 | 6.72 | 6.36-6.67 |
