@@ -102,11 +102,11 @@ datasheet: layout
 # the crossings outside CI: every bench that a row uses, at the five crossing corners of
 # signoff/crossings/corners.toml, no mismatch (results in README). The configuration is written under
 # build/ from signoff/bosvc.toml (its benches, options and own rows, less the faults).
-CROSS_BENCHES := lp_ac lp_dc thd hp_thd zf_loop ib_loop startup buck buck_psr psr idac power noise ystage transfer offset zt shunt
+CROSS_BENCHES := lp_ac lp_dc lp_src thd thd_code hp_thd zf_loop ib_loop startup buck buck_psr psr idac power noise ystage transfer offset zt shunt
 crossings: layout
 	mkdir -p build/cross
 	{ echo 'include = "signoff/bosvc.limits.toml"'; echo 'name = "bosvc"'; cat signoff/crossings/corners.toml; \
-	  awk '/^# ---- Planted faults/{exit} !/^include/ {print}' signoff/bosvc.toml; } > build/cross/crossings.toml
+	  awk '/^# planted faults/{exit} !/^include/ {print}' signoff/bosvc.toml; } > build/cross/crossings.toml
 	signoff sim build/cross/crossings.toml $(CROSS_BENCHES) --corner ss_hot,ff_cold,ff_hot_lv,ss_passfast,ff_passslow --samples 0 -j $(JOBS) --out build/cross/out
 
 clean:
