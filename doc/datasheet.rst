@@ -94,9 +94,10 @@ The top level is ``bosvc VDD VSS VREF IREF IIN D3 D2 D1 D0 VLP VHP``.
        0.66 to 0.82 V (block bench of bosvc_idac, schematic).
    * - IIN
      - in
-     - Sensed current, positive into the pin. The linear range, DC included, is
-       +-min(0.8 Icon(code), 5 uA). The corner rows hold for a DC share I_dc/Icon(code) from
-       -0.05 to +0.4 (see DC share of the input). The pin sits at VREF.
+     - Sensed current, positive into the pin, which sits at VREF. The AC amplitude is rated per
+       code (see Input amplitude per code) and the DC share I_dc/Icon(code) from -0.05 to +0.4
+       (see DC share of the input). Beyond +-min(0.8 Icon(code), 5 uA) the class-A Y port or the
+       X swing clips (see Overload and recovery).
    * - D3..D0
      - in
      - Static code, D3 the most significant bit. The pins are gate inputs and draw no DC current.
@@ -134,12 +135,16 @@ Rated operating conditions
    * - IREF
      - 5 uA x T/300.15 K into the pin (5 uA at 27 C)
      - PTAT
-   * - Source impedance on IIN
-     - to be filled from the release run
-     -
-   * - Input amplitude per code for 1 % LP THD
-     - to be filled from the release run
-     -
+   * - Sense source capacitance on IIN
+     - 1 to 2.5 pF
+     - a source with less is made up to 1 pF at the pin (rows lp_corner_src_min and
+       lp_corner_src_max)
+   * - Sense source shunt resistance on IIN
+     - at least 5 MOhm, returned to VREF
+     - it takes a share r_Y/R_src of the signal at code 1 (row corner_ratio_src, lp_zt)
+   * - Input amplitude
+     - per code, see Input amplitude per code
+     - at most 1 % LP THD at 100 kHz (row thd_code4)
    * - Supply rejection at 2 MHz
      - -23.5 dB (VLP), -25.6 dB (VHP) at worst
      - bench psr, three corners, release 0.2 sign-off run, extracted core
@@ -340,12 +345,66 @@ The HP gain falls short of 1 by C1/C_t (about 0.93) at the low codes, and furthe
 codes, where the poles of the HP path come closer to the corner. The HP corner, taken against that
 lower gain, lies 3 % below the LP corner at code 1 and 17 % below it at code 15 (tt).
 
+Input amplitude per code
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Y port is class A, and its r_Y moves with the signal current. Through C_t this bends the LP
+output, and the distortion grows with I/Icon and with f/f_c, both of which grow as the code falls.
+The rated peak-to-peak amplitude gives at most 1 % LP THD at 100 kHz at every corner. It is about
+70 % of the amplitude that gives 1 % at ss_cold, the worst corner. A code between two columns takes
+the rating of the column to its left.
+
+.. list-table:: Rated input amplitude at 100 kHz (signoff sim thd at each code and corner,
+   extracted core; row thd_code4 holds code 4 at 0.6 uA, 0.35 to 0.69 %)
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - Code
+     - 1
+     - 2
+     - 3
+     - 4
+     - 6
+     - 8
+     - 11
+     - 15
+   * - Rated (uA peak-to-peak)
+     - 0.08
+     - 0.2
+     - 0.4
+     - 0.6
+     - 1.2
+     - 2
+     - 3
+     - 5
+   * - For 1 % at ss_cold
+     - 0.110
+     - 0.288
+     - 0.545
+     - 0.867
+     - 1.68
+     - 2.68
+     - 4.48
+     - 7.38
+   * - THD at rated, ss_cold (%)
+     - 0.73
+     - 0.69
+     - 0.73
+     - 0.69
+     - 0.71
+     - 0.74
+     - 0.66
+     - 0.66
+
+THD grows nearly in proportion to the amplitude and to the frequency below the corner. The model
+gives THD against code, amplitude and frequency (see Model and its figure).
+
 Outputs around VREF
 ~~~~~~~~~~~~~~~~~~~
 
 Both outputs rest on VREF. Below the corner VLP - VREF = -R1 I_in, so a current into IIN moves VLP
-below VREF. X1 and X2 swing VREF +-0.25 V, which over 50 kOhm sets the 5 uA bound of the linear
-range at the high codes. At the lower codes the class-A Y port sets its 0.8 Icon bound. The
+below VREF. X1 and X2 swing VREF +-0.25 V, which over 50 kOhm bounds the input to 5 uA at the high
+codes. The
 input-referred offset is -0.177 uA (mean +-3 sigma, code 15, tt, 40 fixed-seed mismatch samples,
 release 0.2 sign-off run, extracted core), untrimmed. At the edge of the range (+-5 uA at 2 MHz,
 code 15) the HP THD is at most 1.61 %, and 0.79 % for 5 uA peak-to-peak (bench hp_thd, three
