@@ -575,13 +575,216 @@ switches in bosvc_idac directly, and the code-0 clamp is a transistor NOR3 in th
 Nothing is clocked and nothing holds state, so no logic testbench, reset test or logic flow
 applies.
 
+Results
+-------
+
+Every row of the sign-off, locked and own, with its worst figure over the locked corners (tt: 3.3 V,
+27 C; ss_cold: ss, 3.0 V, -40 C, resistors and capacitors wcs; ff_hot: ff, 3.6 V, 125 C, bcs), or
+over 40 fixed-seed mismatch samples at tt where the row says so. "Extracted core" means that the
+four drawn cells are simulated from their extraction, and bosvc_ibuffer, bosvc_hpfollower, R1, R2,
+C1 and the estimated wire loads between the blocks as schematic (signoff labels such runs "on the
+schematic", since two leaf cells are not drawn). "Model" is a figure of the model bench. A stretch
+row gates nothing. The table is written from the reports of the run it names by
+``python3 -m bosvc.results``.
+
+.. include:: datasheet_results.rst
+
 Model
 -----
 
-The Python model of errors and noise (corner against code and DC share, THD against code,
-amplitude and frequency, offset and noise from block runs at each corner) is not yet built.
+``bosvc/model.py`` describes the filter at one corner by the equations below. Every parameter
+comes from block runs at that corner, on the extracted netlists of the drawn cells. The command
+bench ``model`` makes the block runs, fits the model and runs the whole filter's .ac at codes 15 and
+1 in the same command, so that row model_corner compares the two at every corner.
 
-to be filled from the release run
+Node Y sees M1's conductance g_Y and everything else, Y_ext:
+
+.. math::
+
+   V_Y = \frac{I_{in}}{g_Y + Y_{ext}}, \qquad
+   Y_{ext} = s C_Y + Y_{ICY} + \frac{1}{1/(s C_1) + Z_{Y2}} + s C_w + \frac{1}{R_{src}} + s C_{src}
+
+   V_{LP} - V_{REF} = a_1(f)\, b_1(f)\, g_Y V_Y\, Z_{X1}, \qquad
+   Z_{X1} = \frac{1}{Y_{R1} + Y_{mirror} + Y_{ICX} + Y_{in,1} + s C_{w,X1}}
+
+   V_{HP} - V_{REF} = a_2(f)\, b_2(f)\, I_{C1}\, Z_{X2}, \qquad
+   I_{C1} = \frac{V_Y}{1/(s C_1) + Z_{Y2}}
+
+g_Y is interpolated at M1's current, Icon(code) - I_dc, on a log-log curve of g_Y against control
+current, so that the same model gives the corner against code and against the DC share. The
+offset at code 15 is I_os = (ICX - ICY) + (1 - b_1) ICY - V_os1/R_1. Its sigma sums, in quadrature
+over every device of the idac, the mirror and the LP follower (fingers on the same nets merged),
+the device's threshold sensitivity times its threshold sigma and its current-factor sensitivity
+times its current-factor sigma, with the kit's mismatch coefficients. The threshold sensitivity
+comes from a 1 mV step on that device alone, and the current-factor one from the same step scaled
+by I_d/g_m at its operating point. The input noise sums each block's noise referred to the input:
+the idac's ICY - ICX directly, M1's drain-current noise times the magnitude of Y_ext over g_Y, the mirror's output
+noise, R1 and the follower through the LP transfer, the ibuffer's voltage noise at Y2 through C1,
+and the source's shunt. The harmonics come from the large-signal node equation
+C_t dV_Y/dt = i_in + I_M1(V_Y) - ICY, with I_M1(V_Y) from the Y port's DC curve (zero below
+cut-off), the mirror's DC curve to X1 and the ibuffer's DC curve to X2, integrated over six cycles.
+
+.. list-table:: Block runs of the model (decks in benches/model, at every corner)
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - What the model takes from it
+   * - ystage
+     - the Y port with its mirror as drain load, fed ideal control currents at codes 1 to 15:
+       g_Y and C_Y against Icon, the replica's conductance g_R, the DC curve V_Y(I_M1), and M1's
+       drain-current noise with Y held
+   * - yxmirror
+     - b_1(f), the output admittance and the DC transfer at codes 1 to 15, and the output noise
+   * - followers
+     - a_1(f), a_2(f), their input admittances and offsets into 10 pF, and the LP follower's noise
+   * - ibuffer
+     - Z_Y2(f), b_2(f), the output admittance, the DC transfer (its class-A limit) and the noise at
+       Y2
+   * - idac
+     - ICY and ICX at codes 1 to 15, their port admittances, and the noise of ICY - ICX at code 15
+   * - passives
+     - the admittance of each resistor and capacitor that cells/bosvc.spice places (R1, R2, C1
+       and the wire loads), at the corner; the sense source from the bench host
+   * - sensitivities
+     - the offset's figure with a 1 mV threshold step on each device of the idac, the mirror and
+       the LP follower in turn
+   * - filter
+     - the lp_ac deck at codes 15 and 1: the transistors' corners
+
+.. list-table:: Model against transistors (release 0.3 sign-off run: the model bench and the lp_ac,
+   offset, noise and thd benches of the same run; offset at tt)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - LP corner, code 15, model / transistors (MHz)
+     - 1.205 / 1.208
+     - 1.041 / 1.043
+     - 1.333 / 1.338
+   * - LP corner, code 1, model / transistors (MHz)
+     - 0.181 / 0.182
+     - 0.164 / 0.164
+     - 0.196 / 0.196
+   * - noise at 100 kHz, code 15, model / .noise (pA/rtHz)
+     - 2.48 / 2.49
+     - 2.15 / 2.16
+     - 2.87 / 2.89
+   * - LP THD, 5 uA peak-to-peak, code 15, model / transistors (%)
+     - 0.41 / 0.45
+     - 0.60 / 0.66
+     - 0.28 / 0.31
+   * - offset at code 15, model mean and sigma / 40 samples (uA)
+     - +0.006, 0.053 / -0.002, 0.059
+     -
+     -
+
+The model's corner agrees with the transistors within 0.38 % at code 15 and within 0.42 %
+at code 1. Its offset sigma is 9 % below the 40 samples' and its noise within
+0.6 % of .noise; they are compared here and not tuned to each other. Its THD reads 7 to
+10 % low: the 1 % amplitude at code 4 is 0.93 uA peak-to-peak at ss_cold by the model against
+0.87 uA on transistors. Left out of the model: ICR's noise, which reaches the input scaled by the
+magnitude of Y_ext over g_Y (under a tenth of its own); the D node's wire load and M1's drain capacitance in the
+mirror's pole; the X-node and follower poles in the harmonics; and the mismatch of the ibuffer and
+the HP follower, which does not reach VLP.
+
+The planted fault ystage_body_vss (M1's p-well on VSS) moves the model's g_Y over 4 g_R from 0.976
+to 1.200 at tt (row model_body, 0.95 to 1.10, fails), while model_corner still holds, since the
+model follows the transistors.
+
+.. figure:: datasheet_corner.png
+
+   LP corner against code at each corner: the model (lines) and the transistors (points), make
+   datasheet, extracted core.
+
+.. figure:: datasheet_thd.png
+
+   LP THD against input amplitude at 100 kHz for codes 1, 2, 4, 8 and 15: the model at ss_cold
+   (solid) and tt (dotted), transistor points, make datasheet.
+
+.. figure:: datasheet_response.png
+
+   LP and HP responses at codes 1, 4, 8 and 15 at tt: the model (lines) and the transistors' code
+   sweep (points), make datasheet.
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise at code 15 and tt: the model's total and its largest terms, and .noise of
+   the whole filter, make datasheet.
+
+.. figure:: datasheet_offset.png
+
+   Offset at code 15 and tt: the 40 fixed-seed mismatch samples on transistors and the model's
+   mean and sigma, make datasheet.
+
+.. figure:: datasheet_temperature.png
+
+   LP corner against temperature at tt and 3.3 V, model, make datasheet.
+
+Drawn core
+----------
+
+``make layout`` runs ``layout/core.tcl`` in batch Magic and writes the GDS of each core cell under
+``build/layout/``, then ``layout/extract.tcl`` writes bosvc_ystage's own extracted netlist, with each
+isolated p-well added as the kit's isolbox sized from the drawn nBuLay. The devices come from the
+kit's generators and are placed in rows with common-centroid matching and dummies at the row ends.
+The four cells are drawn separately and not yet placed together.
+
+.. list-table:: Core cells (make layout; figures of the script's own margin printout)
+   :header-rows: 1
+   :widths: 18 16 12 54
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Matching
+   * - bosvc_ystage
+     - 35.4 x 15.6
+     - 551
+     - M1 in two halves about M2, each device in its own isolated p-well
+   * - bosvc_yxmirror
+     - 56.6 x 28.6
+     - 1618
+     - M3 and M4 in one row, AABBBBAA with shared sources, dummies at both ends
+   * - bosvc_zfollower
+     - 113.3 x 45.2
+     - 5119
+     - input pair and mirror load each ABBA in one row, bias row in common centroid
+   * - bosvc_idac
+     - 268.4 x 82.4
+     - 22115
+     - output sinks X Y N N Y X about their diode, DAC units about the reference in two mirrored
+       halves, PMOS mirror P1 P2 P2 P1
+
+N+ active lies at most 2.16 um (ystage), 4.25 um (idac) and 3.61 um (zfollower) from a substrate
+tie, against the 20 um of LU.b, and the least space beside a wide metal3 line is 0.30 um against
+0.24 um. The extracted wiring between blocks is 33 fF on X1, 82 fF on D and 7 fF on Y, beside the
+top level's estimates of 20, 20 and 30 fF (pex netlists of signoff run signoff/bosvc_core.toml,
+summed by ``layout/netcap.py``). signoff's lvs refuses bosvc_ystage's isolbox, so ``make
+ystage-lvs`` stands in (netgen with the kit's setup against Magic's extraction; it does not show
+that each nBuLay is tied to VDD). The other three cells pass signoff's lvs, and all four its drc
+and pex.
+
+.. figure:: layout_bosvc_ystage.png
+
+   bosvc_ystage as drawn (make png).
+
+Verification outside CI
+-----------------------
+
+``make crossings`` runs every bench that a row uses, without mismatch, at five more corners: ss hot
+(3.0 V, 125 C, wcs), ff cold (3.6 V, -40 C, bcs), ff hot at 3.0 V (bcs), and passives against
+transistors (ss, 3.0 V, -40 C with bcs passives; ff, 3.6 V, 125 C with wcs passives). In the
+release 0.2 run every row held there but the stretch rejection rows. The least margins were
+lp_corner_top_dc at 1.393 MHz at ff cold (x = -0.05), hp_thd at 2.47 % at ff cold, corner_ratio_dc
+at 6.39 with fast passives, ib_pm at 60.9 deg at ff cold and power at 1.80 mW at ff with slow
+passives (the row holds at tt). The new rows of release 0.3 read, at the five crossings,
+0.35 to 0.60 % (thd_code4), 1.052 to 1.393 MHz (lp_corner_src_min), 0.720 to 0.920 MHz
+(lp_corner_src_max) and 6.36 to 6.67 (corner_ratio_src), from runs of their own benches on the
+crossings configuration.
 
 Port note
 ---------
@@ -644,10 +847,8 @@ its Figure 5) in the following points.
 Records
 -------
 
-Every figure in this datasheet names the run that made it. "Extracted core" means that the four
-core cells are simulated from their Magic extraction and the rest (bosvc_ibuffer,
-bosvc_hpfollower, R1, R2, C1 and the estimated wire loads between the blocks) as schematic. No
-figure here comes from the model.
+Every figure in this datasheet names the run that made it and its source: "extracted core" as
+under Results, "schematic" for a block bench, "model" for the model.
 
 .. list-table::
    :header-rows: 1
@@ -657,24 +858,38 @@ figure here comes from the model.
      - Command
      - Date
      - Source
+   * - release 0.3 sign-off run
+     - ``signoff run signoff/bosvc.toml`` and ``signoff run signoff/bosvc_core.toml``, three locked
+       corners, 40 mismatch samples where a row says so (what CI runs)
+     - 2026-12-24
+     - extracted core, model
    * - release 0.2 sign-off run
-     - ``signoff run signoff/bosvc.toml``, three locked corners, 40 mismatch samples where a row
-       says so
+     - the same, on release 0.2
      - 2026-12-24
      - extracted core
+   * - make datasheet
+     - the model bench at the three corners and at tt across temperature, the code sweep, the thd
+       bench at codes 1 to 15 and several amplitudes, .noise and the 40-sample offset run
+     - 2026-12-24
+     - model, extracted core
    * - make sweep
      - ``signoff sim signoff/bosvc.toml code_sweep --corner tt,ss_cold,ff_hot``, no mismatch
+     - 2026-12-24
+     - extracted core
+   * - thd and lp_src ratings
+     - ``signoff sim signoff/bosvc.toml thd --at code=... --at ipp=...`` and ``lp_src`` with the
+       source's capacitance and shunt set, at the three corners and the crossings
      - 2026-12-24
      - extracted core
    * - lp_dc
      - ``signoff sim signoff/bosvc.toml lp_dc --corner tt,ss_cold,ff_hot --at xdc=...``
      - 2026-12-24
      - extracted core
-   * - make r8
-     - benches overload and codestep at tt, ss_cold and ff_hot
+   * - make r8, make crossings
+     - benches overload and codestep at the three corners; every row's bench at the five crossings
      - 2026-12-24
      - extracted core
    * - make transfer, make buck
      - benches transfer and buck at tt
-     - not recorded
+     - 2026-12-24
      - extracted core
