@@ -96,7 +96,9 @@ datasheet: layout
 	signoff sim signoff/bosvc.toml model code_sweep --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/sheet/main
 	signoff sim signoff/bosvc.toml noise offset --corner tt -j $(JOBS) --out build/sheet/tt
 	signoff sim signoff/bosvc.toml model --corner tt --at temp=-40,85,125 -j $(JOBS) --out build/sheet/temp
-	signoff sim signoff/bosvc.toml thd_code --corner tt,ss_cold --at code=1,2,4,8,15 --at ipp=0.5u,1u,2u,5u -j $(JOBS) --out build/sheet/thd
+	@# amplitudes above the rating miss row thd_code4 on purpose, so the exit code is not taken;
+	@# bosvc.sheet fails on any run that gives no figure
+	-signoff sim signoff/bosvc.toml thd_code --corner tt,ss_cold --at code=1,2,4,8,15 --at ipp=0.5u,1u,2u,5u -j $(JOBS) --out build/sheet/thd
 	$(PYTHON) -m bosvc.sheet build/sheet doc
 
 # the crossings outside CI: every bench that a row uses, at the five crossing corners of

@@ -17,7 +17,7 @@ DECKS = ROOT / "benches" / "model"
 CODES = tuple(range(1, 16))
 BOLTZMANN = 1.380649e-23
 
-# the figures printed by the command bench, with the grid the model is evaluated on
+# frequency grid, noise frequency, threshold step
 GRID = np.logspace(3, 8, 1001)
 F_NOISE = 100e3
 VT_STEP = 1e-3
@@ -33,6 +33,8 @@ def _compose(deck: Path, header: Path, netlist: Path, control: str | None = None
     lines = deck.read_text().splitlines()
     body = "\n".join(lines[1:])
     if control is not None:
+        if ".control" not in body:
+            raise ModelError(f"{deck}: no .control block to replace")
         body = body[: body.index(".control")] + control
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
@@ -53,8 +55,8 @@ def _points(stdout: str, key: str) -> list[dict[str, float]]:
     rows = []
     for line in stdout.splitlines():
         if line.startswith(key + " "):
-            words = dict(word.split("=", 1) for word in line.split()[1:])
             try:
+                words = dict(word.split("=", 1) for word in line.split()[1:])
                 rows.append({k: float(v) for k, v in words.items()})
             except ValueError:
                 raise ModelError(f"{key}: unreadable line {line!r}") from None

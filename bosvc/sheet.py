@@ -9,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .measure import MeasureError, offset_current, read_wrdata  # noqa: E402
@@ -96,17 +97,21 @@ def corners(out: Path, models: dict, doc: Path) -> dict:
 
 
 def _transistor_thd(out: Path) -> list[tuple[str, int, float, float]]:
-    """(corner, code, uApp, %) of each thd_code run in the out folder."""
+    """(corner, code, uApp, %) of each thd_code run of make datasheet; every run must give its figure."""
     points = []
     root = out / "thd" / "spec" / "thd_code"
-    for folder in sorted(root.glob("*")) if root.is_dir() else []:
+    folders = sorted(root.glob("*")) if root.is_dir() else []
+    if not folders:
+        raise MeasureError(f"{root}: no thd_code runs")
+    for folder in folders:
         code = re.search(r"code_(\d+)", folder.name)
         ipp = re.search(r"ipp_([0-9.]+)u", folder.name)
         log = folder / "post.log"
         value = re.search(r"thd_pct = (\S+)", log.read_text()) if log.is_file() else None
-        if code and ipp and value:
-            points.append((folder.name.split("_code")[0], int(code.group(1)), float(ipp.group(1)),
-                           float(value.group(1))))
+        if not (code and ipp and value):
+            raise MeasureError(f"{folder}: no THD figure")
+        points.append((folder.name.split("_code")[0], int(code.group(1)), float(ipp.group(1)),
+                       float(value.group(1))))
     return points
 
 
@@ -122,6 +127,8 @@ def thd(out: Path, models: dict, doc: Path) -> dict:
             marker = "o" if where == "ss_cold" else "s"
             axis.loglog(ipp, value, marker, color=f"C{SHOWN.index(code)}", ms=4, mfc="none")
     axis.axhline(1.0, color="k", lw=0.8)
+    axis.set_xticks([0.25, 0.5, 1, 2, 5], ["0.25", "0.5", "1", "2", "5"])
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("input (uA peak-to-peak) at 100 kHz")
     axis.set_ylabel("LP THD (%)")
     axis.set_title("LP THD, model: ss_cold solid, tt dotted; transistors: circles ss_cold, squares tt",

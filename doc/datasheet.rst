@@ -691,6 +691,11 @@ magnitude of Y_ext over g_Y (under a tenth of its own); the D node's wire load a
 mirror's pole; the X-node and follower poles in the harmonics; and the mismatch of the ibuffer and
 the HP follower, which does not reach VLP.
 
+Across temperature at tt and 3.3 V the model gives an LP corner at code 15 of 1.180, 1.205, 1.188
+and 1.165 MHz at -40, 27, 85 and 125 C, and 0.182 to 0.175 MHz at code 1, with model_corner's figure
+at most 0.42 % at each of those temperatures (make datasheet). The PTAT control current holds the
+corner within 3.5 % over the range.
+
 The planted fault ystage_body_vss (M1's p-well on VSS) moves the model's g_Y over 4 g_R from 0.976
 to 1.200 at tt (row model_body, 0.95 to 1.10, fails), while model_corner still holds, since the
 model follows the transistors.
