@@ -269,3 +269,20 @@ corners of `make crossings`, run on the same benches.
   | lp_corner_src_min, 1 pF, x = -0.05 | 1.243 MHz | 1.073 MHz | 1.377 MHz | 1.052-1.393 MHz |
   | lp_corner_src_max, 2.5 pF, x = +0.4 | 0.832 MHz | 0.726 MHz | 0.911 MHz | 0.720-0.920 MHz |
   | corner_ratio_src, 1 pF, x = -0.05 | 6.55 | 6.28 | 6.72 | 6.36-6.67 |
+
+## Model (bosvc/model.py)
+Figures from the model bench (`signoff sim signoff/bosvc.toml model --corner CORNER`, block runs on
+the extracted core).
+- **Sensitivity figures lost in print.** ngspice's `echo $&vector` prints six digits, and a 1 mV
+  threshold step on a cascode moves ICY by 5 pA of 15 uA, below the last digit. Fix: each step's
+  figure is written with `wrdata` (ten digits) and appended row by row.
+- **Sensitivity run time.** Stepping each of the 149 finger instances of the extracted idac took
+  53 s a corner. Fix: fingers on the same four nets are stepped together and their areas summed,
+  which gives the sigma of one device of that area, as the mismatch model does (idac 45 devices,
+  15 s); the offset sigma moved by 0.1 % (0.05319 to 0.05324 uA at tt).
+- **Block-run lines broken by solver notes.** ngspice wrote "Note: Starting dynamic gmin stepping" on
+  standard error in the middle of an echoed line of standard output, so one code's figure was lost
+  when the two were read together. Fix: the model parses standard output alone and keeps both in the
+  run's log.
+- **Noise plot not found.** After fifteen codes of .ac the spectrum plot of .noise is not noise1.
+  Fix: `setplot previous` after each noise analysis.
