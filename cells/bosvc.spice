@@ -5,6 +5,11 @@ XIDAC IREF D3 D2 D1 D0 IIN X1 R BC IB1 IB2 IB3 VDD VSS bosvc_idac
 
 * first conveyor
 XYS IIN D R VREF VDD VSS bosvc_ystage
+* replica gate decoupling
+* 2.0 pF puts R's pole (1.4 MHz at code 4) next to that of the idac's sink gate N, so ICR's supply
+* ripple reaches M1's gate with the lag of ICY's and ICX's, and the replica cancels the three. the
+* bottom plate is on VREF.
+XCR R VREF cap_cmim w=36.5u l=36.5u
 XYX D X1 BC VDD bosvc_yxmirror
 * 2 um is the precision width, and 385.5 um gives 50 kOhm with the model's head resistance.
 XR1 X1 VREF VSS rppd w=2u l=385.5u

@@ -220,3 +220,92 @@ First design (NMOS pair, PMOS output; replaced for F1), from its block bench:
 - **LP corner at the ff cold crossing.** With the drawn core, lp_corner_top_dc read 1.402 MHz at
   ff, 3.6 V, -40 C with x = -0.05 (limit 1.4). Fix: the follower's Miller capacitor from 2.65 to
   2.90 pF (44 um square), 1.393 MHz there; the ratio at ss_cold, x = -0.05, falls from 6.35 to 6.30.
+
+## Supply rejection at 2 MHz (rows supply_rejection_lp and _hp)
+- **Bias ripple from the control-current mirror did not cancel in the Y port.** With 50 mV at
+  2 MHz on the VDD pin alone (bench psr, code 4) the drawn core gave VLP -24.4 dB and VHP -26.5 dB
+  at tt, -23.5 and -25.6 dB at ss_cold (-29.7 and -34.3 dB on the schematic at tt). An .ac of a unit
+  source on the pin, run on a copy of the generated psr deck with each block's supply split off in
+  turn (a diagnostic, not in the repository; it agrees with the bench within 0.01 dB), gives each
+  block's share. Figures are mV at X1 and X2 per volt on the pin at tt, extracted core; the shares
+  add as vectors.
+
+  | block on the rippling supply alone | X1 | X2 | path |
+  |---|---|---|---|
+  | bosvc_idac | 36.6 | 42.2 | ICR ripples 0.23 uA/V into R, which reaches X1 and X2 through M1 at 180 kOhm each (41 mV/V); ICX 0.27 uA/V (14 mV/V at X1); ICY 0.29 uA/V (3 at X1, 13 at X2); ICB, IB1 to IB3 under 0.3 mV/V |
+  | bosvc_yxmirror | 56.3 | 36.3 | D follows VDD (0.98 V/V), and M1's drain conductance (0.60 uS at code 4) with the 4.5 fF from D to R in the drawn ystage draws 0.90 uA/V through M1, which the mirror copies to X1 |
+  | bosvc_ibuffer | 43.2 | 65.6 | Y2 moves 14 mV/V and carries Y with it through C1 (13 mV/V). With the regulation amplifier's PMOS load (XMA3, XMA4) on a clean supply Y2 moves 4 mV/V |
+  | bosvc_ystage | 9.5 | 38.6 | the isolated p-wells' NWell on VDD puts about 0.8 uA/V (some 60 fF) into Y, most of it through C1 |
+  | both followers | 1.4 | 0.5 | |
+  | all | 63.3 | 49.0 | |
+
+  Cause: the stacked PMOS diode's gate SUM does not follow VDD at 2 MHz (16 mV/V of Vsg ripple on
+  the extracted idac, 8 mV/V on its schematic), and XMPR hands that ripple straight to R. ICY and
+  ICX carry it only after N, whose 4.4 pF of gates on 32 uS (MN1, code 4) make a pole near 1.2 MHz.
+  So ICR ripples at +56 deg and ICY and ICX at -34 deg. The replica cancels a change that all three
+  share in the same fraction and phase (M1's gate then follows through M2 as M1's current follows
+  ICY), but not this one.
+- Attempts, VLP / VHP in dB at code 4. The estimates for attempts 1 and 2 add the capacitor to the
+  extracted idac netlist, since it was not drawn:
+
+  | attempt | tt | ss_cold | ff_hot | source |
+  |---|---|---|---|---|
+  | release 0.2 | -24.4 / -26.5 | -23.5 / -25.6 | -25.8 / -28.0 | extracted core |
+  | release 0.2 | -29.7 / -34.3 | -29.3 / -34.3 | -30.4 / -34.8 | schematic |
+  | 1: SUM to VDD, 10 pF cap_cmim in the idac | -31.1 / -38.0 | -31.0 / -40.3 | -31.2 / -36.7 | schematic |
+  | 1 | -26.3 / -30.4 | -25.6 / -30.0 | -27.4 / -31.2 | estimate, extracted idac |
+  | 2: N to VSS, 10 pF in the idac | -30.2 / -35.3 | -29.5 / -34.5 | -30.9 / -36.1 | schematic |
+  | 2 | -24.4 / -26.9 | -23.5 / -25.9 | -25.8 / -28.4 | estimate, extracted idac |
+  | 3: R to VREF, 10 pF at the top | -32.1 / -36.0 | -32.7 / -36.8 | -32.3 / -35.4 | extracted core |
+  | 4: R to VREF, 2.5 pF | -39.3 / -41.5 | -39.5 / -37.2 | -39.5 / -46.5 | extracted core |
+  | R to VREF, 2.0 pF (chosen) | -37.4 / -38.5 | -37.1 / -35.3 | -38.1 / -42.7 | extracted core |
+  | R to VREF, 2.0 pF (chosen) | -38.0 / -42.5 | -40.6 / -38.7 | -36.9 / -43.9 | schematic |
+
+  On the extracted idac (1) cut the Vsg ripple from 16 to 5 mV/V and ICY and ICX to 0.07 uA/V, but
+  ICR kept 0.12 uA/V through about 10 fF from nodes that follow VDD (its drain junction and the
+  tracks beside it), and R still moved 14 mV/V. (2) delayed ICY and ICX further behind ICR and
+  gained nothing on the extraction. (3) holds R, but a stiff R leaves the ripple of ICY and ICX
+  uncancelled, which is larger at high codes: at code 15 it read -24.3 dB at tt (-26.2 dB before),
+  and with R held by an ideal 1 nF (diagnostic .ac) -21.8 dB. (4) gives R the pole of N, and the
+  idac's own share falls to 8 mV/V at X1 and 14 mV/V at X2 (tt).
+- Fix: XCR, 2.0 pF of cap_cmim from R to VREF in the top cell (36.5 um square). With gm2 = 17.6 uS
+  at code 4 it puts R's pole at 1.4 MHz, next to N's. The capacitor sits across M2's gate and source,
+  so Y still follows VREF at any frequency. 2.5 pF gives more at code 4, but at code 15 and ss_cold
+  VHP reads -29.4 dB with it and -30.5 dB with 2.0 pF. The top cell is not drawn in release 0.2, so
+  no drawn cell changed. Bench psr with --at code, extracted core:
+
+  | code | release 0.2, worst corner | 2.0 pF, worst corner |
+  |---|---|---|
+  | 1 | -25.7 / -25.5 (ss_cold) | -35.0 / -38.5 (ss_cold) |
+  | 4 | -23.5 / -25.6 (ss_cold) | -37.1 / -35.3 (ss_cold) |
+  | 8 | -24.2 / -27.0 (ss_cold) | -37.4 / -33.7 (ss_cold) |
+  | 15 | -25.8 / -28.1 (ss_cold) | -33.2 / -30.5 (ss_cold) |
+
+  At the crossings psr reads -35.9 dB at worst (VHP, ss with fast passives). What stays is the
+  shares of the mirror, the ibuffer and the isolated p-wells, each -24 to -29 dB alone, which oppose
+  each other at X1 and X2. With the mirror's supply clean VLP reads -27.6 dB, with the ibuffer's
+  clean -26.4 dB (VHP -23.0 dB), and with the ystage's clean VHP reads -28.4 dB (tt, diagnostic
+  .ac). So a later change to any one of these paths moves both rows. The mirror's path needs a
+  cascode on M1, for which D has no room: at code 15 and ss_cold D sits 0.46 V above Y, all that M1
+  and a cascode would need for their 0.13 V saturation voltages with 0.1 V of margin each. The
+  ibuffer's path is its amplifier load.
+- Cost, tt, from the attempt's own source (schematic for 1 and 2): area as drawn MIM; noise at
+  100 kHz (bench noise); offset without mismatch (bench offset); idac_code; start-up; settling
+  within 5 mV after the code steps 15 to 1 and 1 to 15 (bench codestep); power.
+
+  | attempt | MIM | noise | offset | idac_code | start-up | code step | power |
+  |---|---|---|---|---|---|---|---|
+  | release 0.2, extracted core | | 2.488 pA/rtHz | 6.3 nA | 0.976 % | 20.0 us | 2.57, 0.82 us | 1.243 mW |
+  | release 0.2, schematic | | 2.494 | 6.2 nA | 0.976 % | 20.0 us | 2.55, 0.82 us | 1.243 mW |
+  | 1 | 6660 um2 | 2.494 | 6.2 nA | 0.976 % | 20.0 us | 2.48, 1.18 us | 1.243 mW |
+  | 2 | 6660 um2 | 2.494 | 6.2 nA | 0.976 % | 20.0 us | 4.01, 1.43 us | 1.243 mW |
+  | 3 | 6660 um2 | 2.487 | 6.3 nA | 0.976 % | 20.0 us | 4.85, 1.60 us | 1.243 mW |
+  | 4 | 1665 um2 | 2.488 | 6.3 nA | 0.976 % | 20.0 us | 1.21, 0.52 us | 1.243 mW |
+  | 2.0 pF (chosen) | 1332 um2 | 2.488 | 6.3 nA | 0.976 % | 20.0 us | 1.47, 0.71 us | 1.243 mW |
+
+  With the fix every row of these benches met at the locked corners (extracted core, no mismatch
+  samples): lp_ac, lp_dc, thd, hp_thd, offset, noise, idac, startup, power, buck, buck_psr, psr,
+  transfer, shunt, ystage, zf_loop, ib_loop. The code-15 LP corner falls by 0.4 % (1.208 to 1.203 MHz at
+  tt), the ratio at ss_cold from 6.370 to 6.368 (6.296 to 6.295 at x = -0.05), and hp_gain with
+  50 mV of ripple now spans 0.924-0.965 (0.877-1.020 before). The mismatch rows (offset,
+  offset_stretch, lp_zt) were not rerun, since the capacitor carries no DC.
