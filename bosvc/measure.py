@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -233,3 +234,14 @@ def buck_figures(t, v_lp, v_hp, i_pin, r1: float, r2: float, f_ripple: float, pe
     if abs(ii) == 0:
         raise MeasureError("buck_figures: no ripple current at the fundamental")
     return abs(lp), abs(vh) / (r2 * abs(ii))
+
+
+def print_figures(figures: dict, who: str) -> int:
+    """Print `name = number` lines for a bench, or nothing and 1 where a figure is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{who}: {name} is not a finite number", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

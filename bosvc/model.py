@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, corner_3db, hp_corner, read_wrdata, thd
+from .measure import MeasureError, corner_3db, hp_corner, print_figures, read_wrdata, thd
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -563,9 +563,7 @@ def main() -> int:
     except (ModelError, MeasureError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, "bosvc.model")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ideal
-from .measure import (MeasureError, buck_figures, corner_3db, loop_gain, offset_current, phase_margin,
+from .measure import (MeasureError, buck_figures, corner_3db, loop_gain, offset_current, phase_margin, print_figures,
                       read_wrdata, ripple_db, settle_time, thd, unity_feedback_loop, window_mean)
 
 
@@ -207,13 +207,7 @@ def main(argv: list[str]) -> int:
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"bosvc.post {argv[0]}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"bosvc.post {argv[0]}: {name} is not a finite number", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, f"bosvc.post {argv[0]}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 from __future__ import annotations
 
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, corner_3db, hp_corner, read_wrdata
+from .measure import MeasureError, corner_3db, hp_corner, print_figures, read_wrdata
 
 CODES = range(1, 16)
 
@@ -62,13 +61,7 @@ def main(argv: list[str]) -> int:
     except (MeasureError, OSError, KeyError, ValueError, IndexError) as error:
         print(f"bosvc.sweep: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"bosvc.sweep: {name} is not a finite number", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, "bosvc.sweep")
 
 
 if __name__ == "__main__":

@@ -81,7 +81,8 @@ covers it. Results are in the datasheet.
      - serious
      - the followers' output stage is referred to VSS (PMOS input pair, NMOS mirror, NMOS
        common-source output, Miller capacitor), so the output device's gate drive no longer
-       carries the supply ripple
+       carries the supply ripple; 2.0 pF from the replica's gate R to VREF, so that ICR's
+       ripple reaches M1's gate with the same lag as ICY's and ICX's and cancels
      - bench buck_psr at four phases of the ripple on VDD: own rows function_ripple and
        function_ripple_lp (20 mV) and function_ripple50 (50 mV); bench psr: the rejection at
        2 MHz, printed by the stretch rows supply_rejection_lp and _hp; every corner
