@@ -171,12 +171,12 @@ moves the corner by more than 6:1. The table gives the LP corner (the -3 dB freq
 against I_in), the HP corner (the lower -3 dB frequency of VHP - VREF, taken below its largest gain)
 and that largest gain over R2. The corner rises with every step of the code, by at least 4.0 % (LP)
 and 3.5 % (HP) at each corner. The LP corner at code 15 over that at code 1 is 6.65 at tt, 6.37 at
-ss_cold and 6.83 at ff_hot. Without mismatch the LP transimpedance at 1 kHz lies 0.05 % to 0.29 %
+ss_cold and 6.82 at ff_hot. Without mismatch the LP transimpedance at 1 kHz lies at most 0.29 %
 below R1 at every code. With mismatch, row lp_zt reads +1.64 % at worst (mean +-3 sigma, code 1, tt,
 40 samples, release 0.2 sign-off run, extracted core).
 
-.. list-table:: Corner against code (make sweep, bench code_sweep at tt, ss_cold and ff_hot, no
-   mismatch, extracted core). Corners in MHz, HP gain as its largest value over R2.
+.. list-table:: Corner against code (make datasheet, bench code_sweep at tt, ss_cold and ff_hot,
+   no mismatch, extracted core). Corners in MHz, HP gain as its largest value over R2.
    :header-rows: 1
    :widths: 7 10 10 10 10 10 10 11 11 11
 
@@ -191,159 +191,159 @@ below R1 at every code. With mismatch, row lp_zt reads +1.64 % at worst (mean +-
      - HP gain, ss_cold
      - HP gain, ff_hot
    * - 1
-     - 0.182
-     - 0.164
-     - 0.196
-     - 0.176
-     - 0.157
-     - 0.192
-     - 0.934
-     - 0.935
-     - 0.934
-   * - 2
-     - 0.316
-     - 0.281
-     - 0.343
-     - 0.298
-     - 0.262
-     - 0.328
-     - 0.920
-     - 0.920
-     - 0.923
-   * - 3
-     - 0.426
-     - 0.376
-     - 0.464
-     - 0.394
-     - 0.344
-     - 0.438
-     - 0.909
-     - 0.907
-     - 0.914
-   * - 4
-     - 0.522
-     - 0.458
-     - 0.571
-     - 0.475
-     - 0.412
-     - 0.530
-     - 0.899
-     - 0.897
-     - 0.906
-   * - 5
-     - 0.607
-     - 0.532
-     - 0.666
-     - 0.546
-     - 0.471
-     - 0.612
-     - 0.891
-     - 0.888
-     - 0.899
-   * - 6
-     - 0.686
-     - 0.598
-     - 0.753
-     - 0.608
-     - 0.524
-     - 0.684
-     - 0.883
-     - 0.879
-     - 0.892
-   * - 7
-     - 0.758
-     - 0.660
-     - 0.833
-     - 0.665
-     - 0.572
-     - 0.750
-     - 0.876
-     - 0.872
-     - 0.886
-   * - 8
-     - 0.825
-     - 0.717
-     - 0.908
-     - 0.717
-     - 0.615
-     - 0.810
-     - 0.869
-     - 0.865
-     - 0.881
-   * - 9
-     - 0.889
-     - 0.771
-     - 0.979
-     - 0.765
-     - 0.656
-     - 0.866
-     - 0.863
-     - 0.859
-     - 0.875
-   * - 10
-     - 0.948
-     - 0.822
-     - 1.046
-     - 0.810
-     - 0.693
-     - 0.918
-     - 0.858
-     - 0.853
-     - 0.870
-   * - 11
-     - 1.005
-     - 0.871
-     - 1.110
-     - 0.852
-     - 0.729
-     - 0.967
-     - 0.852
-     - 0.847
-     - 0.866
-   * - 12
-     - 1.059
-     - 0.917
-     - 1.170
-     - 0.892
-     - 0.762
-     - 1.013
-     - 0.847
-     - 0.842
-     - 0.861
-   * - 13
-     - 1.111
-     - 0.961
-     - 1.228
+     - 0.181
+     - 0.163
+     - 0.195
+     - 0.173
+     - 0.156
+     - 0.189
+     - 0.929
      - 0.930
-     - 0.793
-     - 1.056
-     - 0.842
-     - 0.837
+     - 0.928
+   * - 2
+     - 0.314
+     - 0.280
+     - 0.341
+     - 0.294
+     - 0.260
+     - 0.324
+     - 0.915
+     - 0.915
+     - 0.917
+   * - 3
+     - 0.424
+     - 0.375
+     - 0.462
+     - 0.390
+     - 0.341
+     - 0.432
+     - 0.904
+     - 0.903
+     - 0.908
+   * - 4
+     - 0.519
+     - 0.456
+     - 0.568
+     - 0.470
+     - 0.408
+     - 0.523
+     - 0.895
+     - 0.893
+     - 0.900
+   * - 5
+     - 0.605
+     - 0.530
+     - 0.663
+     - 0.540
+     - 0.467
+     - 0.604
+     - 0.886
+     - 0.884
+     - 0.893
+   * - 6
+     - 0.683
+     - 0.596
+     - 0.749
+     - 0.602
+     - 0.520
+     - 0.676
+     - 0.879
+     - 0.876
+     - 0.887
+   * - 7
+     - 0.755
+     - 0.657
+     - 0.829
+     - 0.659
+     - 0.567
+     - 0.741
+     - 0.872
+     - 0.869
+     - 0.881
+   * - 8
+     - 0.822
+     - 0.715
+     - 0.904
+     - 0.711
+     - 0.611
+     - 0.801
+     - 0.866
+     - 0.862
+     - 0.876
+   * - 9
+     - 0.885
+     - 0.768
+     - 0.974
+     - 0.759
+     - 0.651
      - 0.857
-   * - 14
-     - 1.160
-     - 1.003
-     - 1.284
-     - 0.965
-     - 0.823
-     - 1.098
-     - 0.838
-     - 0.832
-     - 0.853
-   * - 15
-     - 1.208
-     - 1.043
-     - 1.338
-     - 0.999
-     - 0.852
-     - 1.137
-     - 0.833
-     - 0.827
+     - 0.860
+     - 0.856
+     - 0.871
+   * - 10
+     - 0.945
+     - 0.819
+     - 1.041
+     - 0.804
+     - 0.689
+     - 0.909
+     - 0.854
+     - 0.850
+     - 0.866
+   * - 11
+     - 1.001
+     - 0.867
+     - 1.104
+     - 0.846
+     - 0.724
+     - 0.958
      - 0.849
+     - 0.845
+     - 0.862
+   * - 12
+     - 1.055
+     - 0.913
+     - 1.165
+     - 0.885
+     - 0.757
+     - 1.003
+     - 0.844
+     - 0.839
+     - 0.857
+   * - 13
+     - 1.106
+     - 0.957
+     - 1.222
+     - 0.923
+     - 0.789
+     - 1.047
+     - 0.840
+     - 0.834
+     - 0.854
+   * - 14
+     - 1.155
+     - 1.000
+     - 1.278
+     - 0.959
+     - 0.819
+     - 1.089
+     - 0.835
+     - 0.830
+     - 0.850
+   * - 15
+     - 1.203
+     - 1.039
+     - 1.331
+     - 0.993
+     - 0.847
+     - 1.128
+     - 0.831
+     - 0.825
+     - 0.846
 
 The HP gain falls short of 1 by C1/C_t (about 0.93) at the low codes, and further at the high
 codes, where the poles of the HP path come closer to the corner. The HP corner, taken against that
-lower gain, lies 3 % below the LP corner at code 1 and 17 % below it at code 15 (tt).
+lower gain, lies 4 % below the LP corner at code 1 and 18 % below it at code 15 (tt).
 
 Input amplitude per code
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -439,12 +439,12 @@ DC share of the input
 
 M1 carries Icon - I_dc, so the DC part of the sensed current retunes the corner. A positive DC
 share x = I_dc/Icon(code) lowers the corner and raises the ratio of codes 15 and 1 (both codes at
-the same share). At the ends of the rated share the corner rows read 0.77 to 1.376 MHz and a
-ratio of at least 6.30 (rows lp_corner_top_dc and corner_ratio_dc, release 0.2 sign-off run,
+the same share). At the ends of the rated share the corner rows read 0.768 to 1.369 MHz and a
+ratio of at least 6.29 (rows lp_corner_top_dc and corner_ratio_dc, release 0.3 sign-off run,
 extracted core). Beyond the linear range the input can cut M1 off (see Overload and recovery).
 
 .. list-table:: LP corner at code 15 and ratio of codes 15 and 1 against the DC share
-   (signoff sim lp_dc at tt, ss_cold and ff_hot with xdc set, extracted core)
+   (signoff sim lp_dc at tt, ss_cold and ff_hot with xdc set, 2026-12-24, extracted core)
    :header-rows: 1
    :widths: 28 9 9 9 9 9 9 9 9
 
@@ -458,12 +458,12 @@ extracted core). Beyond the linear range the input can cut M1 off (see Overload 
      - +0.4
      - +0.5
    * - LP corner at tt (MHz)
-     - 1.28
+     - 1.27
      - 1.24
-     - 1.21
-     - 1.14
+     - 1.20
+     - 1.13
      - 1.06
-     - 0.98
+     - 0.97
      - 0.89
      - 0.79
    * - at ss_cold (MHz)
@@ -471,27 +471,27 @@ extracted core). Beyond the linear range the input can cut M1 off (see Overload 
      - 1.07
      - 1.04
      - 0.98
-     - 0.92
-     - 0.85
+     - 0.91
+     - 0.84
      - 0.77
      - 0.69
    * - at ff_hot (MHz)
      - 1.41
-     - 1.38
-     - 1.34
-     - 1.26
+     - 1.37
+     - 1.33
+     - 1.25
      - 1.17
-     - 1.08
-     - 0.98
+     - 1.07
+     - 0.97
      - 0.87
    * - ratio, worst corner
-     - 6.23
-     - 6.30
+     - 6.22
+     - 6.29
      - 6.37
      - 6.53
-     - 6.72
+     - 6.71
      - 6.94
-     - 7.20
+     - 7.19
      - 7.52
 
 Overload and recovery
@@ -503,7 +503,7 @@ the time after an input of twice the range, held for 20 us, until both outputs a
 Icon pulls it back through C_t. No limit is set for these times.
 
 .. list-table:: Recovery after twice the linear range for 20 us (make r8, bench overload at tt,
-   ss_cold and ff_hot, no mismatch, extracted core)
+   ss_cold and ff_hot, 2026-12-24, no mismatch, extracted core)
    :header-rows: 1
    :widths: 15 25 30
 
@@ -527,8 +527,9 @@ Code change
 ~~~~~~~~~~~
 
 A change of code retunes Icon and the replica's current together. Both outputs then settle to
-within 5 mV in 2.6 to 2.7 us after a change from code 15 to code 1, and in 0.82 to 0.88 us after a
-change from code 1 to code 15 (make r8, bench codestep at tt, ss_cold and ff_hot, extracted core).
+within 5 mV in 1.37 to 1.77 us after a change from code 15 to code 1, and in 0.71 to 0.74 us after a
+change from code 1 to code 15 (make r8, bench codestep at tt, ss_cold and ff_hot, 2026-12-24,
+extracted core, with the 2.0 pF on the replica's gate).
 The bench drives the code pins with 20 ns edges through 1 kOhm.
 
 Supply ripple

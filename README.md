@@ -2,9 +2,9 @@
 
 bosvc takes the sensed inductor current of a buck converter and returns two voltages around a
 mid-rail reference: a low-pass one for average-current telemetry and a high-pass one for the ripple.
-Four static code pins set its corner. A code sweep on the extracted core (`make sweep`) measures the
-LP corner from 0.182 MHz at code 1 to 1.208 MHz at code 15 at tt, and from 0.164 to 1.338 MHz over
-the three locked corners. It is the LP/HP filter of "Electronically tunable first order filters
+Four static code pins set its corner. A code sweep on the extracted core (bench code_sweep, run by
+`make datasheet`) measures the LP corner from 0.181 MHz at code 1 to 1.203 MHz at code 15 at tt, and
+from 0.163 to 1.331 MHz over the three locked corners. It is the LP/HP filter of "Electronically tunable first order filters
 based on controllable second-generation voltage conveyors" (Figure 3): two controllable
 second-generation voltage conveyors, R1 = R2 = 50 kOhm of rppd and C1 = 20 pF of cap_cmim, here on
 one 3.0-3.6 V supply, -40..125 C, at transistor level on the kit's sg13_hv devices. What sets it
