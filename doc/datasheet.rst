@@ -57,8 +57,8 @@ close to 1), C_t is all the capacitance on node Y (C1, the Y port's own C_Y incl
 p-well's junction, and the source's C_src), and Z_Y2 is the input impedance of the regulated
 current buffer. M1's body is on its source, so g_Y carries no g_mb term. The LP path adds the
 poles of X1, of the Y-to-X mirror and of the follower above f_c. The
-ideal transfers with C1 and r_Y alone agree with the transistors' .ac within 0.52 dB (LP) and
-0.67 dB (HP) at codes 15 and 4 (rows transfer_lp and transfer_hp, release 0.2 sign-off run,
+ideal transfers with C1 and r_Y alone agree with the transistors' .ac within 0.54 dB (LP) and
+0.68 dB (HP) at codes 15 and 4 (rows transfer_lp and transfer_hp, release 0.3 sign-off run,
 extracted core).
 
 .. figure:: transfer_tt.png
@@ -81,7 +81,7 @@ The top level is ``bosvc VDD VSS VREF IREF IIN D3 D2 D1 D0 VLP VHP``.
      - Description
    * - VDD, VSS
      - supply
-     - Supply of the IP. Its power at code 15 is 1.24 mW (row power, tt, release 0.2 sign-off
+     - Supply of the IP. Its power at code 15 is 1.24 mW (row power, tt, release 0.3 sign-off
        run, extracted core).
    * - VREF
      - in
@@ -146,8 +146,8 @@ Rated operating conditions
      - per code, see Input amplitude per code
      - at most 1 % LP THD at 100 kHz (row thd_code4)
    * - Supply rejection at 2 MHz
-     - -23.5 dB (VLP), -25.6 dB (VHP) at worst
-     - bench psr, three corners, release 0.2 sign-off run, extracted core
+     - -37.1 dB (VLP), -35.3 dB (VHP) at worst, code 4
+     - bench psr, three corners, release 0.3 sign-off run, extracted core
 
 Normal operation
 ----------------
@@ -159,7 +159,7 @@ The code is 8 D3 + 4 D2 + 2 D1 + D0. The control-current mirror bosvc_idac deriv
 Icon = code x IREF/5 from IREF, 1 uA a step at 27 C. Icon follows IREF's PTAT slope, so that g_Y
 and the corner stay nearly constant over temperature. It sinks Icon at ICY and at ICX, and
 sources and sinks Icon/4 at ICR and ICB. Over codes 1 to 15 these currents lie within 1.13 % of
-code x IREF/5 (row idac_code, worst at ss_cold, release 0.2 sign-off run, extracted core). The code
+code x IREF/5 (row idac_code, worst at ss_cold, release 0.3 sign-off run, extracted core). The code
 pins are meant to be static. A change of code is described under Code change.
 
 Corner against code
@@ -172,8 +172,8 @@ against I_in), the HP corner (the lower -3 dB frequency of VHP - VREF, taken bel
 and that largest gain over R2. The corner rises with every step of the code, by at least 4.0 % (LP)
 and 3.5 % (HP) at each corner. The LP corner at code 15 over that at code 1 is 6.65 at tt, 6.37 at
 ss_cold and 6.82 at ff_hot. Without mismatch the LP transimpedance at 1 kHz lies at most 0.29 %
-below R1 at every code. With mismatch, row lp_zt reads +1.64 % at worst (mean +-3 sigma, code 1, tt,
-40 samples, release 0.2 sign-off run, extracted core).
+below R1 at every code. With mismatch, row lp_zt reads -1.36 % at worst (mean +-3 sigma, code 1, tt,
+40 samples, release 0.3 sign-off run, extracted core).
 
 .. list-table:: Corner against code (make datasheet, bench code_sweep at tt, ss_cold and ff_hot,
    no mismatch, extracted core). Corners in MHz, HP gain as its largest value over R2.
@@ -405,10 +405,10 @@ Outputs around VREF
 Both outputs rest on VREF. Below the corner VLP - VREF = -R1 I_in, so a current into IIN moves VLP
 below VREF. X1 and X2 swing VREF +-0.25 V, which over 50 kOhm bounds the input to 5 uA at the high
 codes. The
-input-referred offset is -0.177 uA (mean +-3 sigma, code 15, tt, 40 fixed-seed mismatch samples,
-release 0.2 sign-off run, extracted core), untrimmed. At the edge of the range (+-5 uA at 2 MHz,
-code 15) the HP THD is at most 1.61 %, and 0.79 % for 5 uA peak-to-peak (bench hp_thd, three
-corners, release 0.2 sign-off run, extracted core).
+input-referred offset is +0.165 uA (mean +-3 sigma, code 15, tt, 40 fixed-seed mismatch samples,
+release 0.3 sign-off run, extracted core), untrimmed. At the edge of the range (+-5 uA at 2 MHz,
+code 15) the HP THD is at most 1.57 %, and 0.77 % for 5 uA peak-to-peak (bench hp_thd, three
+corners, release 0.3 sign-off run, extracted core).
 
 .. figure:: buck_tt.png
 
@@ -420,7 +420,7 @@ Loads
 
 Each output is a unity follower with its output stage referred to VSS. The phase margin
 into 10 pF is at least 79.1 deg for VLP and 75.2 deg for VHP (rows zf1_pm and zf2_pm, worst at
-ff_hot, release 0.2 sign-off run, extracted core). No resistive or DC load is rated. The LP corner
+ff_hot, release 0.3 sign-off run, extracted core). No resistive or DC load is rated. The LP corner
 figures include the 10 pF loads.
 
 Special cases
@@ -431,7 +431,7 @@ Code 0
 
 A transistor NOR3 of D3, D2 and D1 inside bosvc_idac switches in the unit branch a second time
 when those three pins are low. Code 0 therefore gives the currents of code 1, within 0.006 % (row
-idac_clamp, release 0.2 sign-off run, extracted core), and the filter never runs with its Y port
+idac_clamp, release 0.3 sign-off run, extracted core), and the filter never runs with its Y port
 unbiased.
 
 DC share of the input
@@ -535,14 +535,21 @@ The bench drives the code pins with 20 ns edges through 1 kOhm.
 Supply ripple
 ~~~~~~~~~~~~~
 
-A buck's ripple on VDD reaches both outputs through the bias currents of the control-current mirror
-and of the Y port, which move with VDD at 2 MHz. The followers themselves reject -64 to -68 dB
-(block bench, schematic). The table gives the rejection of 50 mV (peak) at 2 MHz on the VDD pin
-alone, with no input at code 4. The buck function keeps its HP gain at the ripple fundamental within
-0.877 to 1.020 with the same ripple at four phases (row function_ripple50, limit 0.7 to 1.05). The
-stretch aim of -30 dB is not met.
+A buck's ripple on VDD reaches the X nodes through bias currents that move with VDD at 2 MHz. The
+followers themselves reject -64 to -68 dB (block bench, schematic). The largest path was ICR: the
+PMOS stack's gate in the idac does not follow VDD at 2 MHz, and ICR passed its ripple to M1's gate at
+once, while ICY and ICX passed it only after the pole of their own gate. A 2.0 pF capacitor from the
+replica's gate R to VREF (XCR in the top level) gives R a pole next to that one, so that the three
+ripples arrive with the same lag and the replica cancels them. The remaining paths (M1's drain
+conductance against the mirror's input, which follows VDD; Y2 through C1; the isolated p-well's
+ring on VDD into Y) partly cancel one another, so a change to one of those blocks moves the
+rejection again. The table gives the rejection of 50 mV (peak) at 2 MHz on the VDD pin alone, with
+no input at code 4. With the same ripple at four phases the buck function keeps its HP gain at the
+ripple fundamental within 0.924 to 0.965 (row function_ripple50, limit 0.7 to 1.05). At codes 1, 8
+and 15 the worst corner (ss_cold) reads -35.0 / -38.5, -37.4 / -33.7 and -33.2 / -30.5 dB (VLP /
+VHP), and the five crossings -35.9 dB at worst (signoff sim psr, 2026-12-24, extracted core).
 
-.. list-table:: Output ripple over VDD ripple at 2 MHz, code 4 (bench psr, release 0.2 sign-off
+.. list-table:: Output ripple over VDD ripple at 2 MHz, code 4 (bench psr, release 0.3 sign-off
    run, extracted core)
    :header-rows: 1
    :widths: 20 16 16 16 16
@@ -553,20 +560,20 @@ stretch aim of -30 dB is not met.
      - X1
      - X2
    * - tt
-     - -24.4 dB
-     - -26.5 dB
-     - -24.0 dB
-     - -26.2 dB
+     - -37.4 dB
+     - -38.5 dB
+     - -37.0 dB
+     - -38.7 dB
    * - ss_cold
-     - -23.5 dB
-     - -25.6 dB
-     - -22.9 dB
-     - -25.2 dB
+     - -37.1 dB
+     - -35.3 dB
+     - -36.4 dB
+     - -35.3 dB
    * - ff_hot
-     - -25.8 dB
-     - -28.0 dB
-     - -25.5 dB
-     - -27.9 dB
+     - -38.1 dB
+     - -42.7 dB
+     - -37.9 dB
+     - -42.9 dB
 
 Logic
 -----
@@ -663,13 +670,13 @@ cut-off), the mirror's DC curve to X1 and the ibuffer's DC curve to X2, integrat
      - ss_cold
      - ff_hot
    * - LP corner, code 15, model / transistors (MHz)
-     - 1.205 / 1.208
-     - 1.041 / 1.043
-     - 1.333 / 1.338
+     - 1.205 / 1.203
+     - 1.041 / 1.039
+     - 1.333 / 1.331
    * - LP corner, code 1, model / transistors (MHz)
-     - 0.181 / 0.182
-     - 0.164 / 0.164
-     - 0.196 / 0.196
+     - 0.181 / 0.181
+     - 0.164 / 0.163
+     - 0.196 / 0.195
    * - noise at 100 kHz, code 15, model / .noise (pA/rtHz)
      - 2.48 / 2.49
      - 2.15 / 2.16
@@ -679,13 +686,15 @@ cut-off), the mirror's DC curve to X1 and the ibuffer's DC curve to X2, integrat
      - 0.60 / 0.66
      - 0.28 / 0.31
    * - offset at code 15, model mean and sigma / 40 samples (uA)
-     - +0.006, 0.053 / -0.002, 0.059
+     - +0.006, 0.053 / +0.006, 0.053
      -
      -
 
-The model's corner agrees with the transistors within 0.38 % at code 15 and within 0.42 %
-at code 1. Its offset sigma is 9 % below the 40 samples' and its noise within
-0.6 % of .noise; they are compared here and not tuned to each other. Its THD reads 7 to
+The model's corner agrees with the transistors within 0.21 % at code 15 and within 0.43 % at code
+1. Its offset sigma lies within 1 % of the 40 samples' and its noise within 0.6 % of .noise. They
+are compared here and not tuned to each other. A 40-sample sigma is itself uncertain by about
+11 %: the release 0.2 run, whose draws fell on the devices in another order, read 0.059 uA against
+the model's 0.053 uA. Its THD reads 7 to
 10 % low: the 1 % amplitude at code 4 is 0.93 uA peak-to-peak at ss_cold by the model against
 0.87 uA on transistors. Left out of the model: ICR's noise, which reaches the input scaled by the
 magnitude of Y_ext over g_Y (under a tenth of its own); the D node's wire load and M1's drain capacitance in the
@@ -835,7 +844,7 @@ its Figure 5) in the following points.
        are each placed in an isolated p-well (the kit's isolbox, its n-type ring and buried layer
        on VDD) with the body on its own source, so that r_Y = 1/(g_m1 + g_ds1). Row ystage_body
        holds g_Y over four times the replica's conductance within 0.989 to 1.001, and the planted
-       fault with M1's p-well on VSS reads 1.22 (release 0.2 sign-off run, extracted core). The
+       fault with M1's p-well on VSS reads 1.22 to 1.24 (release 0.3 sign-off run, extracted core). The
        p-well's junction adds to C_Y.
    * - Fixed HP gain
      - The published second conveyor tunes its current gain K by a control voltage. bosvc's

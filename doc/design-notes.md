@@ -375,3 +375,9 @@ the extracted core).
   tt), the ratio at ss_cold from 6.370 to 6.368 (6.296 to 6.295 at x = -0.05), and hp_gain with
   50 mV of ripple now spans 0.924-0.965 (0.877-1.020 before). The mismatch rows (offset,
   offset_stretch, lp_zt) were not rerun, since the capacitor carries no DC.
+- **Offset samples moved with a capacitor.** After XCR was added the 40-sample offset read
+  +0.006 uA mean and 0.053 uA sigma, against -0.002 and 0.059 before, though the capacitor carries
+  no DC. Cause: the kit draws a mismatch value for each device in netlist order, so one more
+  instance hands every sample a new set of draws (sample 1 moved from -0.023 to -0.103 uA, each
+  sample settled in both runs). The two sigmas lie within the spread of a 40-sample estimate (about
+  11 %). No fix; the model's 0.053 uA is compared with both.
