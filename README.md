@@ -48,7 +48,16 @@ and `bosvc_core.toml` (kind analog: drc, lvs and pex of the four drawn cells and
 corner row). The last line of each is its verdict. SIGNOFF OPEN means that all that failed stands
 in `signoff/pending`, which CI prints, each item with its reason.
 
-RELEASE_PARAGRAPH
+In the clean-clone CI run of release 0.3 (2026-12-24), `signoff run signoff/bosvc.toml` ends
+SIGNOFF PASS: every row is met at every corner, the stretch rows included, the model's corner lies
+within 0.21 % of the transistors', and the three planted faults are caught. `signoff run
+signoff/bosvc_core.toml` ends SIGNOFF OPEN: drc, pex and the core's corner row pass for the four
+drawn cells, and lvs passes for three. The open item is the lvs of bosvc_ystage, a 'tool:' row in
+`signoff/pending`: signoff 1.6c refuses the kit's isolbox in its schematic, and `make ystage-lvs`
+stands in for it. `signoff run --release` (the release bars, with nothing allowed open) prints
+SIGNOFF PASS for `bosvc.toml` and SIGNOFF FAIL for `bosvc_core.toml`, failed on that lvs item and
+exiting 1, so the core is not released until signoff's lvs accepts the isolbox. The datasheet lists
+every row with its figure.
 
 ## Tools the project needs
 - `signoff`, the sign-off command above.
@@ -60,7 +69,7 @@ RELEASE_PARAGRAPH
   tt, writing `doc/buck_tt.png`.
 - `make check`: installs the Python packages and passes the tests: pytest, the drawn core built
   from its script with the ystage stand-in match, then `signoff run` whole on each configuration
-  (CI_MINUTES on 8 cores). This is the project's test command; `.ci/run` installs what it needs
+  (about 7 minutes on 8 cores). This is the project's test command; `.ci/run` installs what it needs
   and calls it.
 - While designing: `make sim BENCH=lp_ac CORNER=tt`.
 - Outside CI, with their results recorded in the datasheet: `make datasheet` (the model across code,

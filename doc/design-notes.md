@@ -377,7 +377,7 @@ the extracted core).
   offset_stretch, lp_zt) were not rerun, since the capacitor carries no DC.
 - **Offset samples moved with a capacitor.** After XCR was added the 40-sample offset read
   +0.006 uA mean and 0.053 uA sigma, against -0.002 and 0.059 before, though the capacitor carries
-  no DC. Cause: the kit draws a mismatch value for each device in netlist order, so one more
-  instance hands every sample a new set of draws (sample 1 moved from -0.023 to -0.103 uA, each
+  no DC. Cause: the kit's MIM capacitor has a mismatch draw of its own and the draws are taken in
+  netlist order, so one more instance hands every sample a new set of draws (sample 1 moved from -0.023 to -0.103 uA, each
   sample settled in both runs). The two sigmas lie within the spread of a 40-sample estimate (about
   11 %). No fix; the model's 0.053 uA is compared with both.
