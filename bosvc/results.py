@@ -53,7 +53,8 @@ def table(configs: list[Path], run: str) -> str:
             limit, worst, unit, where, status = measured[row["about"]]
             kind = "stretch, " if row.get("stretch") else ""
             worst_text = f"{worst} {unit}".strip() if worst else status
-            lines += [f"   * - {row['name']}", f"     - {row['about']}", f"     - {limit}",
+            about = row["about"].replace("|", "\\|")
+            lines += [f"   * - {row['name']}", f"     - {about}", f"     - {limit}",
                       f"     - {worst_text}", f"     - {where}", f"     - {kind}{source(row, name)}; {status}"]
     lines += ["", f"Run: {run}.", ""]
     return "\n".join(lines)

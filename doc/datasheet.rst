@@ -96,8 +96,8 @@ The top level is ``bosvc VDD VSS VREF IREF IIN D3 D2 D1 D0 VLP VHP``.
      - in
      - Sensed current, positive into the pin, which sits at VREF. The AC amplitude is rated per
        code (see Input amplitude per code) and the DC share I_dc/Icon(code) from -0.05 to +0.4
-       (see DC share of the input). Beyond +-min(0.8 Icon(code), 5 uA) the class-A Y port or the
-       X swing clips (see Overload and recovery).
+       (see DC share of the input). Beyond the class-A range, +-min(0.8 Icon(code), 5 uA), the
+       Y port or the X swing clips (see Overload and recovery).
    * - D3..D0
      - in
      - Static code, D3 the most significant bit. The pins are gate inputs and draw no DC current.
@@ -441,7 +441,7 @@ M1 carries Icon - I_dc, so the DC part of the sensed current retunes the corner.
 share x = I_dc/Icon(code) lowers the corner and raises the ratio of codes 15 and 1 (both codes at
 the same share). At the ends of the rated share the corner rows read 0.768 to 1.369 MHz and a
 ratio of at least 6.29 (rows lp_corner_top_dc and corner_ratio_dc, release 0.3 sign-off run,
-extracted core). Beyond the linear range the input can cut M1 off (see Overload and recovery).
+extracted core). Beyond the class-A range the input can cut M1 off (see Overload and recovery).
 
 .. list-table:: LP corner at code 15 and ratio of codes 15 and 1 against the DC share
    (signoff sim lp_dc at tt, ss_cold and ff_hot with xdc set, 2026-12-24, extracted core)
@@ -497,12 +497,12 @@ extracted core). Beyond the linear range the input can cut M1 off (see Overload 
 Overload and recovery
 ~~~~~~~~~~~~~~~~~~~~~
 
-An input beyond the linear range either cuts M1 off or drives X1 out of its swing. The table gives
+An input beyond the class-A range either cuts M1 off or drives X1 out of its swing. The table gives
 the time after an input of twice the range, held for 20 us, until both outputs are back within
 5 mV. The slowest case is a positive overload at a low code. M1 is then cut off, and Y drifts until
 Icon pulls it back through C_t. No limit is set for these times.
 
-.. list-table:: Recovery after twice the linear range for 20 us (make r8, bench overload at tt,
+.. list-table:: Recovery after twice the class-A range for 20 us (make r8, bench overload at tt,
    ss_cold and ff_hot, 2026-12-24, no mismatch, extracted core)
    :header-rows: 1
    :widths: 15 25 30
@@ -887,10 +887,6 @@ under Results, "schematic" for a block bench, "model" for the model.
        bench at codes 1 to 15 and several amplitudes, .noise and the 40-sample offset run
      - 2026-12-24
      - model, extracted core
-   * - make sweep
-     - ``signoff sim signoff/bosvc.toml code_sweep --corner tt,ss_cold,ff_hot``, no mismatch
-     - 2026-12-24
-     - extracted core
    * - thd and lp_src ratings
      - ``signoff sim signoff/bosvc.toml thd --at code=... --at ipp=...`` and ``lp_src`` with the
        source's capacitance and shunt set, at the three corners and the crossings

@@ -77,7 +77,7 @@
      - tt
      - extracted core; met on the schematic
    * - function
-     - HP gain at the 2 MHz ripple fundamental, |V_HP| over R2 |I_in|, code 4
+     - HP gain at the 2 MHz ripple fundamental, \|V_HP\| over R2 \|I_in\|, code 4
      - at least 0.7, at most 1.05
      - 0.94981
      - ff_hot

@@ -39,6 +39,7 @@ def test_table_names_each_row_with_its_source(tmp_path, monkeypatch):
     assert "1.3377 MHz" in text
     assert "extracted core; met" in text
     assert "model; met" in text
+    assert "model against \\| transistors" in text
     assert text.startswith(results.HEADER)
 
 
