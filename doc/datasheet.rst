@@ -792,14 +792,13 @@ Verification outside CI
 
 ``make crossings`` runs every bench that a row uses, without mismatch, at five more corners: ss hot
 (3.0 V, 125 C, wcs), ff cold (3.6 V, -40 C, bcs), ff hot at 3.0 V (bcs), and passives against
-transistors (ss, 3.0 V, -40 C with bcs passives; ff, 3.6 V, 125 C with wcs passives). In the
-release 0.2 run every row held there but the stretch rejection rows. The least margins were
-lp_corner_top_dc at 1.393 MHz at ff cold (x = -0.05), hp_thd at 2.47 % at ff cold, corner_ratio_dc
-at 6.39 with fast passives, ib_pm at 60.9 deg at ff cold and power at 1.80 mW at ff with slow
-passives (the row holds at tt). The new rows of release 0.3 read, at the five crossings,
-0.35 to 0.60 % (thd_code4), 1.052 to 1.393 MHz (lp_corner_src_min), 0.720 to 0.920 MHz
-(lp_corner_src_max) and 6.36 to 6.67 (corner_ratio_src), from runs of their own benches on the
-crossings configuration.
+transistors (ss, 3.0 V, -40 C with bcs passives; ff, 3.6 V, 125 C with wcs passives). In its
+release 0.3 run (2026-12-24, extracted core) every row that it runs held there, the stretch rows
+included (the mismatch rows offset and lp_zt are not run there). The
+least margins were lp_corner_top_dc at 1.385 MHz and lp_corner_src_min at 1.386 MHz at ff cold
+(x = -0.05, limit 1.4), lp_corner_src_max at 0.718 MHz at ss hot (limit 0.7), hp_thd at 2.41 % at
+ff cold, corner_ratio_src at 6.36 with fast passives, ib_pm at 61.3 deg at ff cold and power at
+1.80 mW at ff with slow passives (the row holds at tt). Supply rejection read -35.9 dB at worst.
 
 Port note
 ---------
