@@ -45,7 +45,14 @@ def rated_amplitude(m: Model, code: int, f: float = 100e3, limit: float = 1.0) -
     return lo
 
 
-def _save(fig, png: Path) -> None:
+def _finish(fig, axis, png: Path, xlabel: str, ylabel: str, title: str = "", legend: dict | None = None,
+            log_grid: bool = False) -> None:
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    if title:
+        axis.set_title(title, fontsize=8 if len(title) > 70 else 9)
+    axis.legend(**(legend or {"fontsize": 8}))
+    axis.grid(alpha=0.3, **({"which": "both"} if log_grid else {}))
     fig.tight_layout()
     fig.savefig(png, dpi=80)
     plt.close(fig)
@@ -67,12 +74,8 @@ def response(out: Path, models: dict, doc: Path) -> None:
                       ".", color=color, ms=4)
     axis.set_ylim(-30, 3)
     axis.set_xlim(1e4, 1e8)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("|V| / (R I_in) (dB)")
-    axis.set_title("LP (solid) and HP (dashed), tt: model lines, transistor points", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    _save(fig, doc / "datasheet_response.png")
+    _finish(fig, axis, doc / "datasheet_response.png", "frequency (Hz)", "|V| / (R I_in) (dB)",
+            "LP (solid) and HP (dashed), tt: model lines, transistor points")
 
 
 def corners(out: Path, models: dict, doc: Path) -> dict:
@@ -87,12 +90,8 @@ def corners(out: Path, models: dict, doc: Path) -> dict:
         axis.plot(codes, f_model, color=f"C{k}", label=f"{where}, model")
         axis.plot(codes, f_tr, "o", color=f"C{k}", ms=4, mfc="none", label=f"{where}, transistors")
         table[where] = (f_model, f_tr)
-    axis.set_xlabel("code")
-    axis.set_ylabel("LP -3 dB corner (MHz)")
-    axis.set_title("LP corner against code (extracted core)", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    _save(fig, doc / "datasheet_corner.png")
+    _finish(fig, axis, doc / "datasheet_corner.png", "code", "LP -3 dB corner (MHz)",
+            "LP corner against code (extracted core)", legend={"fontsize": 7})
     return table
 
 
@@ -129,13 +128,9 @@ def thd(out: Path, models: dict, doc: Path) -> dict:
     axis.axhline(1.0, color="k", lw=0.8)
     axis.set_xticks([0.25, 0.5, 1, 2, 5], ["0.25", "0.5", "1", "2", "5"])
     axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axis.set_xlabel("input (uA peak-to-peak) at 100 kHz")
-    axis.set_ylabel("LP THD (%)")
-    axis.set_title("LP THD, model: ss_cold solid, tt dotted; transistors: circles ss_cold, squares tt",
-                   fontsize=8)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3, which="both")
-    _save(fig, doc / "datasheet_thd.png")
+    _finish(fig, axis, doc / "datasheet_thd.png", "input (uA peak-to-peak) at 100 kHz", "LP THD (%)",
+            "LP THD, model: ss_cold solid, tt dotted; transistors: circles ss_cold, squares tt",
+            legend={"fontsize": 7}, log_grid=True)
     return {where: {c: rated_amplitude(models[where], c) for c in range(1, 16)} for where in CORNERS}
 
 
@@ -150,12 +145,8 @@ def noise(out: Path, models: dict, doc: Path) -> dict:
     bench = read_wrdata(_folder(out / "tt", "noise", "tt") / "noise.txt")
     axis.loglog(bench["frequency"], np.abs(bench["inoise"]) * 1e12, "o", color="k", ms=3, mfc="none",
                 label=".noise of the filter")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input current noise (pA/rtHz)")
-    axis.set_title("input-referred noise at code 15, tt", fontsize=9)
-    axis.legend(fontsize=7, ncol=2)
-    axis.grid(alpha=0.3, which="both")
-    _save(fig, doc / "datasheet_noise.png")
+    _finish(fig, axis, doc / "datasheet_noise.png", "frequency (Hz)", "input current noise (pA/rtHz)",
+            "input-referred noise at code 15, tt", legend={"fontsize": 7, "ncol": 2}, log_grid=True)
     return {"model": m.noise() * 1e12,
             "bench": float(np.interp(5.0, np.log10(bench["frequency"]), np.abs(bench["inoise"]))) * 1e12}
 
@@ -175,11 +166,7 @@ def offset(out: Path, models: dict, doc: Path) -> dict:
     width = (max(samples) - min(samples)) / 12
     axis.plot(x, len(samples) * width / (sigma * 1e6 * math.sqrt(2 * math.pi))
               * np.exp(-0.5 * ((x - mean * 1e6) / (sigma * 1e6)) ** 2), "k", label="model")
-    axis.set_xlabel("input-referred offset at code 15, tt (uA)")
-    axis.set_ylabel("samples")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    _save(fig, doc / "datasheet_offset.png")
+    _finish(fig, axis, doc / "datasheet_offset.png", "input-referred offset at code 15, tt (uA)", "samples")
     return {"samples_mean_ua": float(np.mean(samples)), "samples_sigma_ua": float(np.std(samples, ddof=1)),
             "model_mean_ua": mean * 1e6, "model_sigma_ua": sigma * 1e6}
 
@@ -195,12 +182,8 @@ def temperature(out: Path, models: dict, doc: Path) -> dict:
     fig, axis = plt.subplots(figsize=(6.4, 3.2))
     axis.plot(temps, f15, "o-", label="code 15")
     axis.plot(temps, [10 * x for x in f1], "s-", label="code 1, x10")
-    axis.set_xlabel("temperature (C), tt process, 3.3 V")
-    axis.set_ylabel("LP corner (MHz)")
-    axis.set_title("LP corner against temperature, model", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    _save(fig, doc / "datasheet_temperature.png")
+    _finish(fig, axis, doc / "datasheet_temperature.png", "temperature (C), tt process, 3.3 V",
+            "LP corner (MHz)", "LP corner against temperature, model")
     return {"temp_c": temps, "f15_mhz": f15, "f1_mhz": f1}
 
 
