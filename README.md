@@ -3,22 +3,22 @@
 bosvc takes the sensed inductor current of a buck converter and returns two voltages around a
 mid-rail reference: a low-pass one for average-current telemetry and a high-pass one for the ripple.
 Four static code pins set its corner. A code sweep on the extracted core (bench code_sweep, run by
-`make datasheet`) measures the LP corner from 0.181 MHz at code 1 to 1.203 MHz at code 15 at tt, and
-from 0.163 to 1.331 MHz over the three locked corners. It is the LP/HP filter of "Electronically tunable first order filters
-based on controllable second-generation voltage conveyors" (Figure 3): two controllable
-second-generation voltage conveyors, R1 = R2 = 50 kOhm of rppd and C1 = 20 pF of cap_cmim, here on
-one 3.0-3.6 V supply, -40..125 C, at transistor level on the kit's sg13_hv devices. What sets it
-apart is the Y port: a common-gate NMOS whose r_Y = 1/g_Y is tuned by a control current, with a
-replica biased from the same current so that Y sits on VREF, each in an isolated p-well with its
-body on its own source.
+`make datasheet`, 2026-12-24) measures the LP corner from 0.181 MHz at code 1 to 1.203 MHz at code
+15 at tt, and from 0.163 to 1.331 MHz over the three locked corners. It is the LP/HP filter of
+"Electronically tunable first order filters based on controllable second-generation voltage
+conveyors" (Figure 3): two controllable second-generation voltage conveyors, R1 = R2 = 50 kOhm of
+rppd and C1 = 20 pF of cap_cmim, here on one 3.0-3.6 V supply, -40..125 C, at transistor level on
+the kit's sg13_hv devices. What sets it apart is the Y port: a common-gate NMOS whose r_Y = 1/g_Y is
+tuned by a control current, with a replica biased from the same current so that Y sits on VREF, each
+in an isolated p-well with its body on its own source.
 
     V_LP = VREF - R1 I_in / (1 + s C_t (r_Y + Z_Y2))
     V_HP = VREF - R2 I_in (C1/C_t) s C_t r_Y / (1 + s C_t (r_Y + Z_Y2))     (I_in > 0 into IIN)
 
-Release 0.3 adds the Python model of errors and noise (`bosvc/model.py`), whose corner agrees with
-the transistors within 0.4 % at every corner, the ratings of the input amplitude per code and of the
-sense source, and the datasheet. The first conveyor and its control-current mirror are drawn in
-Magic (`layout/core.tcl`), and every row runs on their extraction.
+Release 0.3 adds the Python model of errors and noise (`bosvc/model.py`), the ratings of the input
+amplitude per code and of the sense source, and the datasheet. The first conveyor and its
+control-current mirror are drawn in Magic (`layout/core.tcl`), and every row runs on their
+extraction.
 
 ## Documents
 - `doc/datasheet.rst`: the design, ports, rated conditions, every row's result with its run and
@@ -48,16 +48,16 @@ and `bosvc_core.toml` (kind analog: drc, lvs and pex of the four drawn cells and
 corner row). The last line of each is its verdict. SIGNOFF OPEN means that all that failed stands
 in `signoff/pending`, which CI prints, each item with its reason.
 
-In the clean-clone CI run of release 0.3 (2026-12-24), `signoff run signoff/bosvc.toml` ends
-SIGNOFF PASS: every row is met at every corner, the stretch rows included, the model's corner lies
-within 0.21 % of the transistors', and the three planted faults are caught. `signoff run
-signoff/bosvc_core.toml` ends SIGNOFF OPEN: drc, pex and the core's corner row pass for the four
-drawn cells, and lvs passes for three. The open item is the lvs of bosvc_ystage, a 'tool:' row in
-`signoff/pending`: signoff 1.6c refuses the kit's isolbox in its schematic, and `make ystage-lvs`
-stands in for it. `signoff run --release` (the release bars, with nothing allowed open) prints
-SIGNOFF PASS for `bosvc.toml` and SIGNOFF FAIL for `bosvc_core.toml`, failed on that lvs item and
-exiting 1, so the core is not released until signoff's lvs accepts the isolbox. The datasheet lists
-every row with its figure.
+In the clean-clone CI run of release 0.3 (2026-12-24), `signoff run signoff/bosvc.toml` ends SIGNOFF
+PASS: every row is met at every corner, the stretch rows included, the model's LP corner at code 15
+lies within 0.21 % of the transistors' (model bench against lp_ac of the whole filter), and the
+three planted faults are caught. `signoff run signoff/bosvc_core.toml` ends SIGNOFF OPEN: drc, pex
+and the core's corner row pass for the four drawn cells, and lvs passes for three. The open item is
+the lvs of bosvc_ystage, a 'tool:' row in `signoff/pending`: signoff 1.6c refuses the kit's isolbox
+in its schematic, and `make ystage-lvs` stands in for it. `signoff run --release` (the release bars,
+with nothing allowed open) prints SIGNOFF PASS for `bosvc.toml` and SIGNOFF FAIL for
+`bosvc_core.toml`, failed on that lvs item and exiting 1, so the core is not released until
+signoff's lvs accepts the isolbox. The datasheet lists every row with its figure.
 
 ## Tools the project needs
 - `signoff`, the sign-off command above.
