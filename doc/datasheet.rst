@@ -696,10 +696,14 @@ are compared here and not tuned to each other. A 40-sample sigma is itself uncer
 11 %: the release 0.2 run, whose draws fell on the devices in another order, read 0.059 uA against
 the model's 0.053 uA. Its THD reads 7 to
 10 % low: the 1 % amplitude at code 4 is 0.93 uA peak-to-peak at ss_cold by the model against
-0.87 uA on transistors. Left out of the model: ICR's noise, which reaches the input scaled by the
-magnitude of Y_ext over g_Y (under a tenth of its own); the D node's wire load and M1's drain capacitance in the
-mirror's pole; the X-node and follower poles in the harmonics; and the mismatch of the ibuffer and
-the HP follower, which does not reach VLP.
+0.87 uA on transistors. The model leaves out:
+
+- ICR's noise, which reaches the input scaled by the magnitude of Y_ext over g_Y, under a tenth of
+  its own
+- the D node's wire load and M1's drain capacitance in the mirror's pole
+- the X-node and follower poles in the harmonics
+- the mismatch of the ibuffer and the HP follower, which does not reach VLP
+- the 2.0 pF on the replica's gate R, which the transistors' corner carries (0.4 % lower at code 15)
 
 Across temperature at tt and 3.3 V the model gives an LP corner at code 15 of 1.180, 1.205, 1.188
 and 1.165 MHz at -40, 27, 85 and 125 C, and 0.182 to 0.175 MHz at code 1, with model_corner's figure
@@ -843,8 +847,8 @@ its Figure 5) in the following points.
        are each placed in an isolated p-well (the kit's isolbox, its n-type ring and buried layer
        on VDD) with the body on its own source, so that r_Y = 1/(g_m1 + g_ds1). Row ystage_body
        holds g_Y over four times the replica's conductance within 0.989 to 1.001, and the planted
-       fault with M1's p-well on VSS reads 1.22 to 1.24 (release 0.3 sign-off run, extracted core). The
-       p-well's junction adds to C_Y.
+       fault with M1's p-well on VSS reads 1.22 to 1.24 (release 0.3 sign-off run, extracted
+       core). The p-well's junction adds to C_Y.
    * - Fixed HP gain
      - The published second conveyor tunes its current gain K by a control voltage. bosvc's
        current buffer has a fixed unity mirror, since R2 sets the HP gain and the ripple monitor
