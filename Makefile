@@ -104,7 +104,7 @@ datasheet: layout
 # the crossings outside CI: every bench that a row uses, at the five crossing corners of
 # signoff/crossings/corners.toml, no mismatch (results in README). The configuration is written under
 # build/ from signoff/bosvc.toml (its benches, options and own rows, less the faults).
-CROSS_BENCHES := lp_ac lp_dc lp_src thd thd_code hp_thd zf_loop ib_loop startup buck buck_psr psr idac power noise ystage transfer offset zt shunt
+CROSS_BENCHES := lp_ac lp_dc lp_src thd thd_code hp_thd zf_loop ib_loop startup buck buck_psr psr_band idac power noise ystage transfer offset zt shunt
 crossings: layout
 	mkdir -p build/cross
 	{ echo 'include = "signoff/bosvc.limits.toml"'; echo 'name = "bosvc"'; cat signoff/crossings/corners.toml; \

@@ -1,7 +1,12 @@
 .include benches/iref.inc
 
+* the buck's ripple at {frip}: {vrip} peak on the IP's VDD pin (ip.inc) and {vrefrip} peak on VREF,
+* in phase (psr_band drives the pin and VREF with ac {acrip} and {acref} instead)
+.param vrip=0 vrefrip=0 frip=2meg phase=0 acrip=0 acref=0
+
 * vref buffer, vdd/2 behind 100 ohm (ib_loop sets it low)
-Evref vrefs 0 vdd 0 0.5
+Evref vrefc 0 vdd 0 0.5
+Vrefrip vrefs vrefc dc 0 ac {acref} sin(0 {vrefrip} {frip} 0 0 {phase})
 .param rvref=100
 Rvref vrefs vref {rvref}
 

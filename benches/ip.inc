@@ -1,6 +1,5 @@
-* a ripple of {vrip} peak at 2 MHz on the IP's VDD pin alone
-.param vrip=0 phase=0
-Vrip vddip vdd sin(0 {vrip} 2meg 0 0 {phase})
+* the supply ripple on the IP's VDD pin alone
+Vrip vddip vdd dc 0 ac {acrip} sin(0 {vrip} {frip} 0 0 {phase})
 
 * the IP, each output into 10 pF
 Xdut vddip 0 vref iref iin d3 d2 d1 d0 vlp vhp bosvc

@@ -159,18 +159,6 @@ def fourier(t, v, f: float, f0: float, cycles: int) -> complex:
     return 2 * np.mean(w * np.exp(-2j * math.pi * f * grid))
 
 
-def ripple_db(t, v_out, v_supply, f: float, cycles: int) -> float:
-    """20 log10(|V_out(f)| / |V_supply(f)|) over the last `cycles` periods of f."""
-    amplitudes = []
-    for name, v in (("supply", v_supply), ("output", v_out)):
-        amplitude = abs(fourier(t, v, f, f, cycles))
-        # a flat record leaves only rounding at f
-        if amplitude <= 1e-9 * float(np.max(np.abs(v))) or amplitude == 0:
-            raise MeasureError(f"ripple_db: the {name} has no ripple at {f:g} Hz")
-        amplitudes.append(amplitude)
-    return 20 * math.log10(amplitudes[1] / amplitudes[0])
-
-
 def thd(t, v, f0: float, cycles: int = 10, harmonics: int = 10) -> float:
     """Harmonics 2..`harmonics` over the fundamental, in percent."""
     grid, w = _whole_window(t, v, f0, cycles)

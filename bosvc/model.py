@@ -20,6 +20,9 @@ BOLTZMANN = 1.380649e-23
 # frequency grid, noise frequency, threshold step
 GRID = np.logspace(3, 8, 1001)
 F_NOISE = 100e3
+# the input's rated dc share of Icon, and the rated LP amplitude (A peak-to-peak) at 100 kHz at its ends
+X_DC = (-0.05, 0.4)
+RATED_IPP = {15: 2.5e-6, 4: 0.3e-6}
 VT_STEP = 1e-3
 
 
@@ -477,24 +480,27 @@ class Model:
         i_in, i_out = self.b.mirror_dc[code]
         return lambda i: np.interp(i, i_in, i_out)
 
-    def harmonics(self, code: int, ipp: float, f: float, cycles: int = 6, steps: int = 2000):
-        """Large signal at Y: C_t dV_Y/dt = i_in + I_M1(V_Y) - ICY, with I_M1 from the Y port's
-        DC curve (zero below cut-off), the mirror's DC curve to X1 and the ibuffer's to X2.
-        Returns (time, V_LP - VREF, V_HP - VREF) over the whole record."""
+    def harmonics(self, code: int, ipp: float, f: float, cycles: int = 6, steps: int = 2000, x_dc: float = 0.0):
+        """Large signal at Y: C_t dV_Y/dt = i_in + I_M1(V_Y) - ICY, i_in = x_dc Icon + the sine, with
+        I_M1 from the Y port's DC curve (zero below cut-off), the mirror's DC curve to X1 and the
+        ibuffer's to X2. Returns (time, V_LP - VREF, V_HP - VREF, i_in) over the whole record."""
         c_t = self.c_t(code)
         c1 = float(_at(self.b.passives["xc1"], 1e5).imag / (2 * math.pi * 1e5))
         i_m1 = self._i_m1_of_vy(code)
         icy = self.b.icon[code]
+        i_dc = x_dc * icy
         i, v = self.b.vy_dc[code]
-        v_y = float(np.interp(icy, i, v))
+        if not i.min() <= icy - i_dc <= i.max():
+            raise ModelError(f"code {code}: M1's quiescent current lies outside the Y port's DC curve")
+        v_y = float(np.interp(icy - i_dc, i, v))
         dt = 1 / (f * steps)
         t = np.arange(cycles * steps + 1) * dt
-        i_in = ipp / 2 * np.sin(2 * math.pi * f * t)
+        i_in = i_dc + ipp / 2 * np.sin(2 * math.pi * f * t)
         v_out = np.empty_like(t)
         dvdt = np.empty_like(t)
 
         def slope(k_t, vy):
-            return (ipp / 2 * math.sin(2 * math.pi * f * k_t) + i_m1(vy) - icy) / c_t
+            return (i_dc + ipp / 2 * math.sin(2 * math.pi * f * k_t) + i_m1(vy) - icy) / c_t
 
         for k, tk in enumerate(t):
             v_out[k] = v_y
@@ -514,8 +520,8 @@ class Model:
         v_hp = r2 * (i_x2 - np.mean(i_x2))
         return t, v_lp, v_hp, i_in
 
-    def thd_lp(self, code: int, ipp: float, f: float = 100e3) -> float:
-        t, v_lp, _, _ = self.harmonics(code, ipp, f)
+    def thd_lp(self, code: int, ipp: float, f: float = 100e3, x_dc: float = 0.0) -> float:
+        t, v_lp, _, _ = self.harmonics(code, ipp, f, x_dc=x_dc)
         return thd(t, v_lp, f, cycles=3, harmonics=10)
 
     def thd_hp(self, code: int, ipp: float, f: float = 2e6) -> float:
@@ -559,6 +565,8 @@ def main() -> int:
             "noise_pa_rthz": model.noise() * 1e12,
             **{f"noise_{k}_pa_rthz": v * 1e12 for k, v in terms.items()},
             "thd15_pct": model.thd_lp(15, 5e-6),
+            "thd15_dc_pct": model.thd_lp(15, RATED_IPP[15], x_dc=X_DC[1]),
+            "thd4_dc_pct": model.thd_lp(4, RATED_IPP[4], x_dc=X_DC[1]),
         }
     except (ModelError, MeasureError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)

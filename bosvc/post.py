@@ -10,7 +10,7 @@ import numpy as np
 
 from . import ideal
 from .measure import (MeasureError, buck_figures, corner_3db, loop_gain, offset_current, phase_margin, print_figures,
-                      read_wrdata, ripple_db, settle_time, thd, unity_feedback_loop, window_mean)
+                      read_wrdata, settle_time, thd, unity_feedback_loop, window_mean)
 
 
 def _folder() -> Path:
@@ -121,11 +121,39 @@ def buck() -> dict:
     return _buck("buck.txt")
 
 
-def psr() -> dict:
-    """Each output's (and X1's, X2's) ripple over the VDD pin's at 2 MHz with no input (dB)."""
-    d = _data("psr.txt")
-    return {f"psr_{node}_db": ripple_db(d["time"], d[f"e{node}"], d["esup"], 2e6, cycles=10)
-            for node in ("lp", "hp", "x1", "x2")}
+BAND_MHZ = (0.5, 1.0, 2.0, 4.0)
+
+
+def psr_band() -> dict:
+    """Each output's (and X1's, X2's) ripple over the VDD pin's at 0.5, 1, 2 and 4 MHz, codes 4 and
+    15 (dB), each output's worst, and each output's share of VREF's ripple (dB)."""
+    out, worst = {}, {"lp": [], "hp": []}
+    for code in (4, 15):
+        d = _data(f"psr_band_{code}.txt")
+        f = d["frequency"]
+        for mhz in BAND_MHZ:
+            near = np.flatnonzero(np.isclose(f, mhz * 1e6, rtol=1e-6))
+            if near.size != 1:
+                raise MeasureError(f"psr_band_{code}.txt has no point at {mhz:g} MHz")
+            for node in ("lp", "hp", "x1", "x2"):
+                z = abs(d[f"z{node}"][near[0]])
+                if not z > 0:
+                    raise MeasureError(f"psr_band_{code}.txt: no response of {node} at {mhz:g} MHz")
+                value = 20 * math.log10(z)
+                out[f"{node}_c{code}_{mhz:g}m_db".replace(".", "p")] = value
+                if node in worst:
+                    worst[node].append(value)
+        d = _data(f"psr_vref_{code}.txt")
+        for mhz in BAND_MHZ:
+            near = np.flatnonzero(np.isclose(d["frequency"], mhz * 1e6, rtol=1e-6))
+            if near.size != 1:
+                raise MeasureError(f"psr_vref_{code}.txt has no point at {mhz:g} MHz")
+            for node in ("lp", "hp"):
+                z = abs(d[f"z{node}"][near[0]])
+                if not z > 0:
+                    raise MeasureError(f"psr_vref_{code}.txt: no response of {node} at {mhz:g} MHz")
+                out[f"vref_{node}_c{code}_{mhz:g}m_db".replace(".", "p")] = 20 * math.log10(z)
+    return {"lp_worst_db": max(worst["lp"]), "hp_worst_db": max(worst["hp"])} | out
 
 
 def transfer() -> dict:
@@ -194,7 +222,7 @@ def codestep() -> dict:
 
 BENCHES = {"lp_ac": lp_ac, "core_lp": core_lp, "offset": offset, "shunt": shunt, "thd": thd_bench,
            "hp_thd": hp_thd, "zf_loop": zf_loop, "ib_loop": ib_loop, "noise": noise, "startup": startup,
-           "buck": buck, "psr": psr, "transfer": transfer, "idac": idac, "overload": overload,
+           "buck": buck, "psr_band": psr_band, "transfer": transfer, "idac": idac, "overload": overload,
            "codestep": codestep}
 
 

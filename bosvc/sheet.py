@@ -13,7 +13,7 @@ import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .measure import MeasureError, offset_current, read_wrdata  # noqa: E402
-from .model import GRID, Model, ModelError, read_blocks  # noqa: E402
+from .model import GRID, X_DC, Model, ModelError, read_blocks  # noqa: E402
 from .sweep import code_figures  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -32,16 +32,21 @@ def model_in(folder: Path) -> Model:
     return Model(read_blocks(folder, folder / "header.spice", folder / "cells.spice"))
 
 
-def rated_amplitude(m: Model, code: int, f: float = 100e3, limit: float = 1.0) -> float:
-    """The largest peak-to-peak input (up to 5 uA) for at most `limit` % LP THD at f, by bisection."""
-    lo, hi = 0.05e-6, 5e-6
-    if m.thd_lp(code, hi, f) <= limit:
+def rated_amplitude(m: Model, code: int, f: float = 100e3, limit: float = 1.0, x_dc: float = 0.0) -> float:
+    """The largest peak-to-peak input (up to 5 uA) for at most `limit` % LP THD at f on a DC share
+    x_dc of Icon, by bisection."""
+    lo, hi = 0.02e-6, 5e-6
+
+    def worst(ipp):
+        return m.thd_lp(code, ipp, f, x_dc=x_dc)
+
+    if worst(hi) <= limit:
         return hi
-    if m.thd_lp(code, lo, f) > limit:
+    if worst(lo) > limit:
         raise ModelError(f"code {code}: {limit} % is exceeded at {lo * 1e6:g} uApp")
     for _ in range(20):
         mid = math.sqrt(lo * hi)
-        lo, hi = (mid, hi) if m.thd_lp(code, mid, f) <= limit else (lo, mid)
+        lo, hi = (mid, hi) if worst(mid) <= limit else (lo, mid)
     return lo
 
 
@@ -131,7 +136,9 @@ def thd(out: Path, models: dict, doc: Path) -> dict:
     _finish(fig, axis, doc / "datasheet_thd.png", "input (uA peak-to-peak) at 100 kHz", "LP THD (%)",
             "LP THD, model: ss_cold solid, tt dotted; transistors: circles ss_cold, squares tt",
             legend={"fontsize": 7}, log_grid=True)
-    return {where: {c: rated_amplitude(models[where], c) for c in range(1, 16)} for where in CORNERS}
+    return {where: {c: (rated_amplitude(models[where], c),
+                        min(rated_amplitude(models[where], c, x_dc=x) for x in X_DC)) for c in range(1, 16)}
+            for where in CORNERS}
 
 
 def noise(out: Path, models: dict, doc: Path) -> dict:
@@ -207,8 +214,9 @@ def main(argv: list[str]) -> int:
     lines = ["LP corner (MHz), model / transistors"]
     lines += [f"  code {c:2d}: " + "  ".join(f"{w} {table[w][0][c - 1]:.3f} / {table[w][1][c - 1]:.3f}"
                                             for w in CORNERS) for c in range(1, 16)]
-    lines += ["largest input for 1 % LP THD at 100 kHz (uApp), model"]
-    lines += [f"  code {c:2d}: " + "  ".join(f"{w} {rated[w][c] * 1e6:.2f}" for w in CORNERS) for c in range(1, 16)]
+    lines += ["largest input for 1 % LP THD at 100 kHz (uApp), model: no DC / worst end of the DC share"]
+    lines += [f"  code {c:2d}: " + "  ".join(f"{w} {rated[w][c][0] * 1e6:.2f} / {rated[w][c][1] * 1e6:.2f}"
+                                            for w in CORNERS) for c in range(1, 16)]
     lines += ["transistor THD points (corner, code, uApp, %)"]
     lines += [f"  {w} {c} {a:g} {v:.3f}" for w, c, a, v in _transistor_thd(out)]
     lines += [f"noise at 100 kHz, code 15, tt (pA/rtHz): model {noise_figures['model']:.3f}, "

@@ -6,7 +6,7 @@ import pytest
 
 from bosvc import ideal
 from bosvc.measure import (MeasureError, buck_figures, corner_3db, fourier, loop_gain, offset_current,
-                           phase_margin, read_wrdata, ripple_db, settle_time, thd, unity_feedback_loop, window_mean)
+                           phase_margin, read_wrdata, settle_time, thd, unity_feedback_loop, window_mean)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -184,28 +184,6 @@ def ripple_record(out_mv, supply_mv=50.0, other_mv=0.0):
     out = out_mv * 1e-3 * np.cos(w) + other_mv * 1e-3 * np.sin(2 * w) - 0.3e-3
     return t, out, supply
 
-
-def test_ripple_db_known_ratio():
-    t, out, supply = ripple_record(out_mv=16.7, other_mv=5.0)
-    assert ripple_db(t, out, supply, 2e6, cycles=10) == pytest.approx(20 * math.log10(16.7 / 50), abs=1e-3)
-    t, out, supply = ripple_record(out_mv=1.0)
-    assert ripple_db(t, out, supply, 2e6, cycles=10) == pytest.approx(-33.979, abs=1e-3)
-    # output and supply swapped: the sign flips
-    assert ripple_db(t, supply, out, 2e6, cycles=10) == pytest.approx(33.979, abs=1e-3)
-
-
-def test_ripple_db_fails_without_ripple_or_record():
-    t, out, supply = ripple_record(out_mv=1.0, supply_mv=0.0)
-    with pytest.raises(MeasureError):
-        ripple_db(t, out, supply, 2e6, cycles=10)
-    t, out, supply = ripple_record(out_mv=0.0)
-    with pytest.raises(MeasureError):
-        ripple_db(t, np.zeros_like(t), supply, 2e6, cycles=10)
-    with pytest.raises(MeasureError):
-        ripple_db(t, out, supply, 2e6, cycles=20)
-
-
-# averages, offset, settling
 
 def test_window_mean_on_uneven_steps():
     t = np.array([0, 1, 1.5, 4, 10.0])

@@ -91,6 +91,21 @@ def test_thd_grows_with_amplitude():
     assert bent.thd_lp(15, 4e-6) > 1.5 * bent.thd_lp(15, 2e-6)
 
 
+def test_thd_with_dc_share_follows_m1_current():
+    # with a square-law port, M1 at (1 - x) Icon carries I/I_M1 and f/f_c both larger: HD2 grows
+    # as (1 - x)^-1.5
+    assert Model(first_order()).thd_lp(15, 5e-6, x_dc=0.4) < 0.01
+    bent = Model(first_order(curve=lambda i: 2.5 - np.sqrt(i / 15e-6) * 0.1))
+    base = bent.thd_lp(15, 2e-6)
+    assert bent.thd_lp(15, 2e-6, x_dc=0.4) / base == pytest.approx(0.6 ** -1.5, rel=0.25)
+    assert bent.thd_lp(15, 2e-6, x_dc=-0.05) < base
+
+
+def test_thd_dc_share_outside_the_port_curve_fails():
+    with pytest.raises(ModelError):
+        Model(first_order()).thd_lp(15, 1e-6, x_dc=0.99)
+
+
 def test_offset_sums_in_quadrature():
     b = first_order()
     b.nominal = {"idac": 1e-8, "yxmirror": 1.0, "followers": 0.0}

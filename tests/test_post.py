@@ -231,26 +231,38 @@ def test_buck_known_gain_and_error(tmp_path, monkeypatch, gain, error):
     assert figures["lp_err_ua"] == pytest.approx(abs(error) * 1e6, rel=1e-2)
 
 
-def psr_file(folder):
-    t = np.linspace(0, 20e-6, 20001)
-    w = 2 * math.pi * 2e6 * t
-    write(folder, "psr.txt", "time", t, elp=1e-3 * np.sin(w), ehp=5e-3 * np.cos(w), ex1=0.5e-3 * np.sin(w),
-          ex2=50e-3 * np.sin(w + 1), esup=50e-3 * np.sin(w))
+def psr_band_files(folder, lp4=1e-2, hp15=0.1):
+    """Ripple transfers at 0.5, 1, 2 and 4 MHz: flat 1e-2 (-40 dB) but for VLP at code 4 and VHP at
+    code 15, 4 MHz, set by the arguments."""
+    f = np.array([0.5e6, 1e6, 2e6, 4e6])
+    for code in (4, 15):
+        z = np.full(4, 1e-2 + 0j)
+        lp, hp = z.copy(), z.copy()
+        if code == 4:
+            lp[3] = lp4 * 1j
+        else:
+            hp[3] = -hp15
+        write(folder, f"psr_band_{code}.txt", "frequency", f, zlp=lp, zhp=hp, zx1=z, zx2=z)
+        write(folder, f"psr_vref_{code}.txt", "frequency", f, zlp=z * 10, zhp=z * 20)
 
 
-def test_psr_rejection(tmp_path, monkeypatch):
+@pytest.mark.parametrize("lp4,hp15", [(0.1, 0.05), (0.05, 0.1)])
+def test_psr_band_worst_of_codes_and_frequencies(tmp_path, monkeypatch, lp4, hp15):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    psr_file(tmp_path)
-    figures = post.psr()
-    assert figures["psr_lp_db"] == pytest.approx(-33.979, abs=0.01)
-    assert figures["psr_hp_db"] == pytest.approx(-20.0, abs=0.01)
-    assert figures["psr_x1_db"] == pytest.approx(-40.0, abs=0.01)
-    assert figures["psr_x2_db"] == pytest.approx(0.0, abs=0.01)
+    psr_band_files(tmp_path, lp4, hp15)
+    figures = post.psr_band()
+    assert figures["lp_worst_db"] == pytest.approx(20 * math.log10(lp4), abs=1e-6)
+    assert figures["hp_worst_db"] == pytest.approx(20 * math.log10(hp15), abs=1e-6)
+    assert figures["lp_c4_0p5m_db"] == pytest.approx(-40.0, abs=1e-6)
+    assert figures["hp_c15_4m_db"] == pytest.approx(20 * math.log10(hp15), abs=1e-6)
+    assert figures["vref_hp_c4_2m_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
 
 
-def test_psr_missing_vector_fails_the_bench(tmp_path, monkeypatch, capsys):
+def test_psr_band_missing_frequency_fails_the_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    t = np.linspace(0, 20e-6, 20001)
-    write(tmp_path, "psr.txt", "time", t, elp=np.sin(t), ehp=np.sin(t), ex1=np.sin(t), ex2=np.sin(t))
-    assert post.main(["psr"]) == 1
+    psr_band_files(tmp_path)
+    f = np.array([0.5e6, 1e6, 2e6, 3e6])
+    z = np.full(4, 1e-2 + 0j)
+    write(tmp_path, "psr_band_15.txt", "frequency", f, zlp=z, zhp=z, zx1=z, zx2=z)
+    assert post.main(["psr_band"]) == 1
     assert "=" not in capsys.readouterr().out
