@@ -294,24 +294,39 @@ proc abba {name da db s ga gb} {
     tie $name $nf $nf
 }
 
-# rppd centred at x y
+# rppd centred at x y, nx bars side by side
 # each head's metal1 is widened, since with vias 0 the generator leaves it a 0.16 um strip.
-proc resistor {name w l x y} {
-    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 vias 0]
+proc resistor {name w l x y {nx 1}} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l nx $nx bar 0 vias 0]
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $name
-    dict set ::dev $name [dict create type rppd x $x y $y w $w l $l \
-        rx [expr {$w / 2.0 + 0.64}] ry [expr {$l / 2.0 + 1.07}]]
-    foreach side {top bot} {
-        set h [head_y $name $side]
-        rect m1 [expr {$x - $w / 2.0 + 0.02}] [expr {$h - 0.18}] [expr {$x + $w / 2.0 - 0.02}] [expr {$h + 0.18}]
+    # bar pitch, the generator's 0.48 um spacing
+    set p [expr {$w + 0.48}]
+    dict set ::dev $name [dict create type rppd x $x y $y w $w l $l nx $nx p $p \
+        rx [expr {($nx - 1) * $p / 2 + $w / 2.0 + 0.64}] ry [expr {$l / 2.0 + 1.07}]]
+    for {set k 0} {$k < $nx} {incr k} {
+        set b [bar_x $name $k]
+        foreach side {top bot} {
+            set h [head_y $name $side]
+            rect m1 [expr {$b - $w / 2.0 + 0.02}] [expr {$h - 0.18}] [expr {$b + $w / 2.0 - 0.02}] [expr {$h + 0.18}]
+        }
     }
 }
+proc bar_x {name k} { expr {[dv $name x] + ($k - ([dv $name nx] - 1) / 2.0) * [dv $name p]} }
 proc head_y {name side} { expr {[dv $name y] + ($side eq "top" ? 1 : -1) * ([dv $name l] / 2.0 + 0.28)} }
-proc head {net name side} {
-    via1 [dv $name x] [head_y $name $side]
-    stub $net [dv $name x] [head_y $name $side]
+proc head {net name side {k 0}} {
+    via1 [bar_x $name $k] [head_y $name $side]
+    stub $net [bar_x $name $k] [head_y $name $side]
+}
+
+# bars in series, joined at alternate ends from the top, so that an even count ends at the bottom
+proc chain {name} {
+    for {set k 0} {$k < [dv $name nx] - 1} {incr k} {
+        set h [head_y $name [expr {$k % 2 ? "bot" : "top"}]]
+        rect m1 [expr {[bar_x $name $k] - [dv $name w] / 2.0 + 0.02}] [expr {$h - 0.18}] \
+            [expr {[bar_x $name [expr {$k + 1}]] + [dv $name w] / 2.0 - 0.02}] [expr {$h + 0.18}]
+    }
 }
 
 # cap_cmim centred at x y
@@ -686,4 +701,125 @@ head nz rz top
 track nz [head_y rz top]
 plate nz cc top
 finish bosvc_zfollower {IN OUT IB VDD VSS}
+
+# bosvc_hpfollower, rows from the bottom
+begin bosvc_hpfollower
+
+# pmos row, each 8/2 um unit two 4/2 um fingers about a drain stripe
+# half-width fingers split each two-unit device (XMB0, XMTA, XMTB) over two rows. one drain stripe
+# an entry between vdd stripes, a dummy on vdd at each end, the ring tied toward the other row.
+proc bias_row {name y drains side} {
+    device $name sg13_hv_pmos 4 2 [expr {2 * [llength $drains] + 2}] 0 $y
+    set nf [dv $name nf]
+    gate_strap $name 2 [expr {$nf - 1}]
+    gate IB $name [expr {$nf / 2}]
+    tie $name 1 0
+    tie $name $nf $nf
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i % 2 || $i == 0 || $i == $nf} {
+            sd VDD $name $i
+        } else {
+            sd [lindex $drains [expr {$i / 2 - 1}]] $name $i
+        }
+    }
+    body VDD $name [sx $name 1] $side
+}
+
+# one quarter of the input pair in its own n-well, on its source
+# two 6/1 um fingers about the drain, with a dummy on the source at each end
+proc quarter {name x src drn g j} {
+    device $name sg13_hv_pmos 6 1 4 $x 9.0
+    gate_strap $name 2 3
+    gate $g $name $j
+    tie $name 1 0
+    tie $name 4 4
+    sd $src $name 0 1 3 4
+    sd $drn $name 2
+    body $src $name [sx $name 0] top
+}
+
+# mirror and output device, as in bosvc_zfollower
+device mir sg13_hv_nmos 6 4 10 0 -1.0
+abba mir nm n1 VSS nm nm
+body VSS mir [sx mir 2] bot
+device m6 sg13_hv_nmos 8 0.45 12 [expr {[dv mir rx] + 1.0 + 12 * 0.83 / 2 + 0.59}] -2.0
+gate_strap m6 1 12
+gate_high n1 m6 6
+sd VSS m6 0 2 4 6 8 10 12
+sd OUT m6 1 3 5 7 9 11
+body VSS m6 [sx m6 0] bot
+
+# nulling resistor and miller cap beyond the right-hand risers
+resistor rz 2 32 43.5 19.18
+body VSS rz [expr {[dv rz x] - 1.0}] bot
+head n1 rz bot
+mim cc 28.5 28.5 62.35 23.5
+
+# bottom tracks
+# risers in metal2 outside the rows: VSS and IB on the left, OUT on the right
+stub VSS -41.4 52.5
+stub OUT 40.7 28.95
+track VSS -7.6 0.6
+track OUT -8.4
+
+# input pair, A B B A
+# XM1 halves outside, XM2 halves inside, each in its own n-well on its own source (sa, sb); gate
+# vias mirrored about the axis
+quarter xm1a -15.0 sa n1 IN 2
+quarter xm2a -5.0 sb nm OUT 2
+quarter xm2b 5.0 sb nm OUT 3
+quarter xm1b 15.0 sa n1 IN 3
+track nm 3.6
+track n1 4.3
+
+# bias rows in common centroid
+# XMS in six units a side of each row; XMB0 in the middle of both; the tails crossed, XMTA left
+# of the middle below and right of it above, XMTB the other way
+set out {OUT OUT OUT OUT OUT OUT}
+bias_row row1 19.0 [concat $out sa IB sb $out] top
+
+# pair tracks, which row 1 reaches from above
+# each source track lies beside its own gate's track alone, so OUT couples to sb and IN to sa.
+# sa and sb rise on either side to the tracks above row 2.
+stub sa -40.0 30.35
+stub OUT 40.7 14.25
+stub sb 40.0 29.65
+track sa 12.85
+track IN 13.55
+track OUT 14.25
+plate OUT cc bot
+track sb 14.95
+
+# between the rows
+stub IB -40.7 28.25
+track IB 21.8
+bias_row row2 25.4 [concat $out sb IB sa $out] bot
+track VDD 22.6 0.6
+
+# degeneration resistor on the axis
+# eight 2/19.25 um bars in series from sa (left) to sb (right); both ends at the bottom, so the
+# halves mirror each other about the axis
+resistor xrs 2 19.25 0 41.2 8
+chain xrs
+head sa xrs bot 0
+head sb xrs bot 7
+body VSS xrs 0 top
+
+# tracks above row 2
+stub IB -40.7 21.8
+stub OUT 40.7 -8.4
+stub sb 40.0 14.95
+stub sa -40.0 12.85
+stub VSS -41.4 -7.6
+track IB 28.25
+track OUT 28.95
+track sb 29.65
+track sa 30.35
+track VSS 52.5
+
+# resistor to the top plate
+head nz rz top
+track nz [head_y rz top]
+plate nz cc top
+finish bosvc_hpfollower {IN OUT IB VDD VSS}
 quit -noprompt
