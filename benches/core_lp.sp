@@ -7,7 +7,7 @@ Iin 0 isrc dc 0 ac 1
 
 * the core
 Xidac iref d3 d2 d1 d0 iin x1 r bc ib1 ib2 ib3 vdd 0 bosvc_idac
-Xys iin d r vref vdd 0 bosvc_ystage
+Xys iin d r vref bc vdd 0 bosvc_ystage
 Xyx d x1 bc vdd bosvc_yxmirror
 Xr1 x1 vref 0 rppd w=2u l=385.5u
 Xzf x1 vlp ib1 vdd 0 bosvc_zfollower

@@ -4,7 +4,7 @@
 XIDAC IREF D3 D2 D1 D0 IIN X1 R BC IB1 IB2 IB3 VDD VSS bosvc_idac
 
 * first conveyor
-XYS IIN D R VREF VDD VSS bosvc_ystage
+XYS IIN D R VREF BC VDD VSS bosvc_ystage
 * replica gate decoupling
 * 2.0 pF puts R's pole (1.4 MHz at code 4) next to that of the idac's sink gate N, so ICR's supply
 * ripple reaches M1's gate with the lag of ICY's and ICX's, and the replica cancels the three. the

@@ -16,8 +16,15 @@ XMA1 g Y tl VSS sg13_hv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.7
 XMA2 d2 VREF tl VSS sg13_hv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 * the minimum length keeps the load's pole far above the crossover (0.6 um cost 3.5 deg of phase
 * margin), at the cost of 2.9 mV more sigma(Vos).
-XMA3 d2 d2 VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA4 g d2 VDD VDD sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA3 d2 d2 vf vf sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA4 g d2 vf vf sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* load supply, filtered
+* the load's gds and capacitances put VDD's ripple into g, and the loop turns that current into an
+* error on Y2 that C1 carries to X2. 100 kOhm and 10 pF (160 kHz) take the ripple off the load from
+* 0.5 MHz up; the 3 uA of the load drop 0.23-0.4 V, which leaves g 0.15 V of range at ss_cold.
+XRF VDD vf VSS rppd w=1u l=385u b=0
+XCF vf VSS cap_cmim w=81.65u l=81.65u
 
 * compensation, g to VSS
 * 104 fF and 40 kOhm are set for 60 deg of phase margin at r_Y = 45 kOhm (ff_hot) and Z_Y2(1 MHz)

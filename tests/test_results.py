@@ -10,14 +10,28 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 """
 
 CONFIG = """
+[library]
+cells = ["a", "b", "c"]
+
+[[cell]]
+name = "a"
+layout = "a.gds"
+
+[[cell]]
+name = "b"
+extracted = "b.spice"
+
 [[spec]]
 name = "lp_corner_top"
 figure = "lp_ac.f_top_mhz"
+min = 0.7
+max = 1.4
 about = "corner at code 15"
 
 [[spec]]
 name = "model_corner"
 figure = "model.err_pct"
+max = 5.0
 about = "model against | transistors"
 """
 
@@ -37,7 +51,7 @@ def test_table_names_each_row_with_its_source(tmp_path, monkeypatch):
     text = results.table([setup(tmp_path, monkeypatch)], "a run")
     assert "   * - lp_corner_top" in text
     assert "1.3377 MHz" in text
-    assert "extracted core; met" in text
+    assert "2 of 3 blocks extracted; met" in text
     assert "model; met" in text
     assert "model against \\| transistors" in text
     assert text.startswith(results.HEADER)
@@ -60,3 +74,36 @@ def test_missing_table_fails(tmp_path, monkeypatch):
     (tmp_path / "build" / "signoff" / "demo" / "spec" / "table.md").unlink()
     with pytest.raises(MeasureError):
         results.table([config], "a run")
+
+
+def test_margin_takes_the_nearer_bound():
+    row = {"name": "r", "min": 0.7, "max": 1.4}
+    assert results.margin(row, "1.3") == pytest.approx(0.1)
+    assert results.margin(row, "0.8") == pytest.approx(0.1)
+    assert results.margin({"name": "r", "max": 5.0}, "0.38") == pytest.approx(4.62)
+    with pytest.raises(MeasureError):
+        results.margin({"name": "r"}, "1")
+    with pytest.raises(ValueError):
+        results.margin(row, "met")
+
+
+def test_summary_into_the_readme(tmp_path, monkeypatch):
+    config = setup(tmp_path, monkeypatch)
+    monkeypatch.setattr(results, "SUMMARY", ("lp_corner_top", "model_corner"))
+    text = results.summary([config], "a run")
+    assert "| lp_corner_top | 1.3377 MHz | at least 0.7, at most 1.4 | 0.0623 MHz | ff_hot | 2 of 3 blocks extracted |" in text
+    assert "| model_corner | 0.38 % | at most 5 | 4.62 % | ff_hot | model |" in text
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n{results.BEGIN}\nold\n{results.END}\ntail\n")
+    results.write_summary(readme, text)
+    assert "old" not in readme.read_text() and readme.read_text().endswith("tail\n")
+    readme.write_text("# no markers\n")
+    with pytest.raises(MeasureError):
+        results.write_summary(readme, text)
+
+
+def test_summary_row_missing_fails(tmp_path, monkeypatch):
+    config = setup(tmp_path, monkeypatch)
+    monkeypatch.setattr(results, "SUMMARY", ("lp_corner_top", "power"))
+    with pytest.raises(MeasureError):
+        results.summary([config], "a run")

@@ -2,7 +2,7 @@ bosvc model block: the Y port against control current, the mirror as its drain l
 .param code=15 jy=1 jr=0 cac=1e-18
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd/2}
-Xdut y d r vref vdd 0 bosvc_ystage
+Xdut y d r vref bc vdd 0 bosvc_ystage
 Vdm d dm 0
 Xmir dm x bc vdd bosvc_yxmirror
 Vx x 0 {vdd/2}
