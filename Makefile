@@ -8,7 +8,7 @@ CORNER ?= tt
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := bosvc_ystage bosvc_yxmirror bosvc_idac bosvc_zfollower
+DRAWN := bosvc_ystage bosvc_yxmirror bosvc_idac bosvc_zfollower bosvc_ibuffer
 
 .PHONY: all setup demo check test pytest layout ystage-lvs png signoff pending sim buck transfer r8 sweep datasheet crossings clean
 
@@ -37,6 +37,7 @@ layout:
 	mkdir -p build
 	$(MAGIC) layout/core.tcl > build/layout.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py build/layout/bosvc_zfollower.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/bosvc_ibuffer.gds
 	$(MAGIC) layout/extract.tcl > build/extract.log 2>&1
 	@for c in $(DRAWN); do test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds (see build/layout.log)"; exit 1; }; done
 	@test -s build/layout/bosvc_ystage.extracted.spice || { echo "layout: no extracted bosvc_ystage (see build/extract.log)"; exit 1; }

@@ -686,4 +686,226 @@ head nz rz top
 track nz [head_y rz top]
 plate nz cc top
 finish bosvc_zfollower {IN OUT IB VDD VSS}
+
+# bosvc_ibuffer, rows from the bottom
+
+# rppd across, centred at x y
+proc resistor_across {name w l x y} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 vias 0]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell 90 child 0 0 parent ${x}um ${y}um
+    identify $name
+    dict set ::dev $name [dict create type rppd x $x y $y w $w l $l \
+        rx [expr {$l / 2.0 + 1.07}] ry [expr {$w / 2.0 + 0.64}]]
+    foreach side {left right} {
+        set h [head_x $name $side]
+        rect m1 [expr {$h - 0.18}] [expr {$y - $w / 2.0 + 0.02}] [expr {$h + 0.18}] [expr {$y + $w / 2.0 - 0.02}]
+    }
+}
+proc head_x {name side} { expr {[dv $name x] + ($side eq "right" ? 1 : -1) * ([dv $name l] / 2.0 + 0.28)} }
+proc head_across {net name side} {
+    via1 [head_x $name $side] [dv $name y]
+    stub $net [head_x $name $side] [dv $name y]
+}
+
+# metal1 ties for short gates, where a via beside a stripe breaks the metal2 space
+# a diode's stripe to its gate strap, a dummy's gate to the ring's top, an end stripe to the ring's side
+proc strap_stripe {name i} {
+    set x [sx $name $i]
+    rect m1 [expr {$x - 0.15}] [expr {[stripe_top $name] - 0.1}] [expr {$x + 0.15}] [expr {[gate_y $name] + 0.08}]
+}
+proc ring_gate {name j} {
+    set x [gx $name $j]
+    rect m1 [expr {$x - 0.08}] [gate_y $name] [expr {$x + 0.08}] [ring_top $name]
+}
+proc ring_stripe {name i} {
+    set x [sx $name $i]
+    set e [expr {[dv $name x] + ($x < [dv $name x] ? -1 : 1) * ([dv $name rx] - 0.08)}]
+    rect m1 [expr {min($x, $e)}] [expr {[dv $name yc] - 0.15}] [expr {max($x, $e)}] [expr {[dv $name yc] + 0.15}]
+}
+
+begin bosvc_ibuffer
+set p 16.38
+
+# sink row at L = 16 um, in three pieces
+# two-finger slots about each drain, at 2p j; the y and x sinks share centroid and second moment,
+# the diode sits at the centre and the tail beside it.
+set yslots {-10 -9 -5 -2 2 3 5 6 10}
+device sinkl sg13_hv_nmos 4 16 20 [expr {-12 * $p}] 0
+device sinkc sg13_hv_nmos 4 16 3 0 0
+device sinkr sg13_hv_nmos 4 16 20 [expr {12 * $p}] 0
+for {set i 1} {$i <= 9} {incr i} {
+    sd [expr {$i - 11 in $yslots ? "ny" : "nx"}] sinkl [expr {2 * $i}]
+    sd [expr {$i + 1 in $yslots ? "ny" : "nx"}] sinkr [expr {2 * $i}]
+    sd VSS sinkl [expr {2 * $i + 1}]
+    sd VSS sinkr [expr {2 * $i - 1}]
+}
+sd VSS sinkl 0 1
+sd tl sinkl 20
+tie sinkl 1 0
+gate_strap sinkl 2 20
+gate vbn sinkl 20
+sd tl sinkc 0
+sd VSS sinkc 1
+sd vbn sinkc 2 3
+gate_strap sinkc 1 3
+gate vbn sinkc 3
+sd tl sinkr 0
+sd VSS sinkr 19 20
+tie sinkr 20 20
+gate_strap sinkr 1 19
+gate vbn sinkr 1
+foreach {name i} {sinkl 2 sinkc 0 sinkr 2} {
+    body VSS $name [sx $name $i] bot
+}
+track VSS -4.2 1.2
+
+# compensation, resistor across with the cap above its left end
+resistor_across rz 1 153.8 -159.95 8.52
+mim cc 8.33 8.33 -227.5 16.1
+stub VSS -239.5 6.4
+track VSS 13.6
+plate VSS cc bot
+body VSS rz -159.95 bot
+head_across gz rz left
+track gz 17.6
+plate gz cc top
+
+# band tracks cross the devices at stripe height, with the via on the stripe itself
+
+# pmos load in common centroid, AABBBBAA between dummies on vdd
+# its short gates take metal1 ties: the diode's stripes to the strap, the dummies to the ring.
+device load sg13_hv_pmos 0.75 0.4 10 -74.42 13.895
+gate_strap load 2 9
+strap_stripe load 2
+strap_stripe load 8
+ring_gate load 1
+ring_gate load 10
+ring_stripe load 0
+ring_stripe load 10
+sd VDD load 0 1 3 5 7 9 10
+sd d2 load 2 8
+sd g load 4 6
+
+# amplifier pair in common centroid, AABBBBAA between dummies on the tail
+# dummies on d2, where ABBA puts them, cost 5 deg of the loop's phase margin with the load's.
+device pair sg13_hv_nmos 6 1 10 -59.37 11.185
+gate_strap pair 2 3
+gate_strap pair 4 7
+gate_strap pair 8 9
+gate VREF pair 2
+gate VREF pair 9
+gate Y pair 5
+tie pair 1 0
+tie pair 10 10
+sd tl pair 0 1 3 5 7 9 10
+sd d2 pair 2 8
+sd g pair 4 6
+body VSS pair [sx pair 2] bot
+
+# common-gate device and cascode beside the pair and the y cascodes
+# six fingers of 5 um keep the common-gate device's gate below the track of g.
+device mc sg13_hv_nmos 5 0.45 6 -46.54 10.685
+gate_strap mc 1 6
+gate_high g mc 4
+sd Y mc 0 2 4 6
+sd k mc 1 3 5
+body VSS mc [gx mc 1] bot
+device mcc sg13_hv_nmos 10 1 4 -38.35 13.185
+gate_strap mcc 1 4
+gate VDD mcc 2
+sd k mcc 0 2 4
+sd m mcc 1 3
+body VSS mcc [sx mcc 1] bot
+
+# cascode row, y x diode x y
+device mcya sg13_hv_nmos 4 1 10 -25.75 10.185
+device mcxa sg13_hv_nmos 4 1 9 -10.46 10.185
+device diode sg13_hv_nmos 4 1 3 0 10.185
+device mcxb sg13_hv_nmos 4 1 9 10.46 10.185
+device mcyb sg13_hv_nmos 4 1 10 25.75 10.185
+sd ny mcya 0 1 3 5 7 9
+sd Y mcya 2 4 6 8 10
+tie mcya 1 0
+gate_strap mcya 2 10
+gate vcn mcya 6
+sd X mcxa 0 2 4 6 8
+sd nx mcxa 1 3 5 7 9
+gate_strap mcxa 1 9
+gate vcn mcxa 5
+sd vbn diode 0 1
+sd vcn diode 2 3
+tie diode 1 0
+gate_strap diode 2 3
+gate vcn diode 3
+sd nx mcxb 0 2 4 6 8
+sd X mcxb 1 3 5 7 9
+gate_strap mcxb 1 9
+gate vcn mcxb 5
+sd Y mcyb 0 2 4 6 8
+sd ny mcyb 1 3 5 7 9 10
+tie mcyb 10 10
+gate_strap mcyb 1 9
+gate vcn mcyb 5
+foreach {name i} {mcya 2 mcxa 0 diode 2 mcxb 1 mcyb 0} {
+    body VSS $name [sx $name $i] bot
+}
+
+# mirror cascodes in common centroid, pieces 3 4 4 3
+foreach {name x src out j b} {mp3a 38.28 s1 m 1 2 mp4a 44.6 s2 X 1 2 mp4b 50.92 s2 X 2 1 mp3b 57.24 s1 m 2 1} {
+    device $name sg13_hv_pmos 10 1 2 $x 13.495
+    gate_strap $name 1 2
+    gate IB $name $j
+    sd $src $name 0 2
+    sd $out $name 1
+    body VDD $name [gx $name $b] top
+}
+
+# unity mirror in common centroid, AABBBBAA between dummies
+device mp sg13_hv_pmos 10 2 10 74.08 13.495
+gate_strap mp 2 9
+gate m mp 5
+tie mp 1 0
+tie mp 10 10
+sd VDD mp 0 1 3 5 7 9 10
+sd s1 mp 2 8
+sd s2 mp 4 6
+body VDD mp [gx mp 3] top
+
+# bias from ib, 1 uA fingers
+device bias sg13_hv_pmos 4 8 8 123.06 10.495
+tie bias 1 0
+gate_strap bias 2 8
+gate IB bias 5
+sd vcn bias 0 1
+sd VDD bias 2 4 6
+sd IB bias 3 5 7 8
+body VDD bias [gx bias 3] top
+
+# tracks below the band, sink and cascode rows tied at the row ends
+sd VSS sinkl 0
+sd VSS sinkr 20
+stub VSS -239.5 13.6
+track vbn 3.6
+track tl 4.3
+track ny 5.0
+track nx 5.7
+track VSS 6.4
+
+# tracks in the band
+# y keeps 1.3 um or more from the signal tracks beside it.
+head_across g rz right
+track k 9.0
+track X 9.7
+track Y 11.1
+track d2 12.4
+track vcn 13.2
+track g 13.8
+track s1 14.4
+track VREF 15.0
+track s2 15.8
+track m 17.2
+track IB 20.6
+track VDD 21.4 0.6
+finish bosvc_ibuffer {Y X VREF IB VDD VSS}
 quit -noprompt
