@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn (findings R1 to R8), the plan and specification
 were read again for cases that no row exercised (cases C1 to C3), and the landed release 0.1
-schematic was simulated by a reader who had no part in the design (findings F1 to F5). Each row
+schematic was simulated by a reader who had no part in the design (findings F1 to F5), as was the
+landed release 0.3 with its extracted core (F6 to F8). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Results are in the datasheet.
 
@@ -118,3 +119,34 @@ covers it. Results are in the datasheet.
        resistance and capacitance are parameters (10 MOhm and 1 pF by default)
      - bench lp_src, own rows lp_corner_src_min, lp_corner_src_max and corner_ratio_src at every
        corner; lp_zt at code 1 with 5 MOhm (40 samples at tt) outside CI
+   * - F6
+     - VREF taken as VDD/2 of the IP's rippled pin, 50 mV at 2 MHz, code 4: hp_gain 0.712-1.181
+       over four phases at tt; VLP - VREF and VHP - VREF carry -16.7 and -14.5 dB of the pin's
+       ripple (-11.4 dB on VHP at code 15)
+     - serious
+     - VREF's ripple is rated at most 5 mV (peak) from 0.5 to 4 MHz, as from a host reference
+       buffer. An output reference that lags as the outputs do was weighed and not built: the
+       larger share of VREF's ripple on VHP comes through C1 (Y2 and Y follow VREF with different
+       lags), which such a reference does not cancel (design notes)
+     - bench buck_psr with 20 mV on VDD and the rated 5 mV on VREF at four phases: own rows
+       function_vref and function_vref_lp; the 50 mV case printed by the stretch row
+       function_vref50; VREF's share on each output against frequency printed by bench psr_band;
+       every corner
+   * - F7
+     - thd at code 15, 5 uApp, 100 kHz, ss_cold: 0.66 % with no DC, 1.62 % with a DC share of
+       +0.4; code 4 at its rated 0.6 uApp: 1.60 %
+     - serious
+     - the input amplitude is rated per code at the worst end of the DC share (-0.05 to +0.4); the
+       model's harmonics take the DC share
+     - bench thd_code with a DC share: own rows thd_dc15 (2.5 uApp) and thd_dc4 (0.3 uApp) at
+       both ends of the share, every corner; the locked row thd (no DC) as it was
+   * - F8
+     - 50 mV on VDD alone, code 15, ss_cold: VHP -30.5 dB at 2 MHz but -20.8 dB at 4 MHz (X2
+       -19.6 dB); the release 0.3 rejection relied on paths that cancel near 2 MHz
+     - moderate
+     - each path mended at its cause: a drain cascode on M1 (D follows VDD as the mirror's
+       diode), the ibuffer amplifier's load on a filtered supply, a bypass on the idac's PMOS
+       stack (design notes, five attempts)
+     - bench psr_band (0.5, 1, 2 and 4 MHz, codes 4 and 15): own rows rejection_lp and
+       rejection_hp (at most -25 dB), stretch rows supply_rejection_lp and _hp (-30 dB) over the
+       same band, every corner

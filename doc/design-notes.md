@@ -381,3 +381,69 @@ the extracted core).
   netlist order, so one more instance hands every sample a new set of draws (sample 1 moved from -0.023 to -0.103 uA, each
   sample settled in both runs). The two sigmas lie within the spread of a 40-sample estimate (about
   11 %). No fix; the model's 0.053 uA is compared with both.
+
+## Supply rejection over 0.5-4 MHz (review F8, rows rejection_lp and rejection_hp)
+- **The 2 MHz cancellation left VHP at -20.8 dB at 4 MHz.** Bench psr_band (an .ac of the VDD pin
+  alone at 0.5, 1, 2 and 4 MHz, codes 4 and 15, clean VREF) on the release 0.3 design read VHP -22.8,
+  -20.8 and -24.3 dB at worst (tt, ss_cold, ff_hot; code 15, 4 MHz) and VLP -33.1, -30.6 and -36.5 dB.
+  Cause: four paths each put 0.3-1.5 uA per volt of ripple into X1 or X2 (one uA per volt is -26 dB
+  over 50 kOhm), and at 4 MHz they no longer cancelled:
+  - D is the mirror's diode and follows VDD, and M1's drain conductance (gm/gds near 70) put 1/70 of
+    it on Y. C1 turns that into current, sC1 r_Y-limited, into both X nodes.
+  - The ibuffer's amplifier load (its drain conductance and gate-drain capacitance) put VDD's
+    ripple into g as a current, which the loop turns into an error i/gm on Y2 (gm 40 uS), and C1
+    again into X2. Below 2 MHz this error nearly equals Y's, so C1 saw their difference.
+  - The idac's dac drains hold SUM2 to VSS: as SUM2 follows VDD, their charging current (about
+    50 fF) comes out of the PMOS stack, and every copy carries it (ICY 1.2 uA/V and ICR 0.7 uA/V at
+    4 MHz, ss_cold, code 15). ICY's share through C1 reaches X2; ICR's moves R.
+  - The mirror's input node has a few per cent of its capacitance to non-VDD nodes, so its output
+    lags VDD (X1).
+- Attempts, from diagnostic decks with the other paths' devices on an ideal clean supply or ideal
+  bias (not in the project; ss_cold, code 15, X2 / VHP at 4 MHz):
+  1. The ibuffer's load alone on a clean supply: VHP -17.0 dB, and VLP -26.5 dB at 0.5 MHz (was
+     -41.8). Mending the ibuffer alone removes the Y2 error that had cancelled Y's, so it needs
+     M1's path mended too.
+  2. A cascode on M1 with an ideal gate bias at VREF + 1.0 V, the load clean: VHP -27.2 dB, VLP
+     -33.0 dB. With the ibuffer as it was: VHP -23.6 dB.
+  3. The same with the cascode's own bias (below): VHP -25.6 dB. A 2 pF bypass from SUM to VDD
+     moved VHP by 0.5 dB, since SUM2's capacitance draws its current through the stack whatever
+     SUM does; 10 pF on SUM and on SUM2 took ICY's ripple down by 14 dB at 2 MHz and VHP to
+     -28.4 dB.
+  4. A cascoded load for the ibuffer amplifier (its cascodes biased from VDD): Y2's ripple at
+     0.5 MHz fell only to -42 dB, since the pair's diode-side drain still follows VDD; VLP -30.1 dB
+     at 0.5 MHz and -23.4 dB at 4 MHz (10 pF bypasses on SUM and SUM2).
+  5. The load on a filtered supply, 100 kOhm and 10 pF, with the cascode's own bias: VHP -28.5 dB,
+     VLP -31.3 dB with 10 pF bypasses on SUM and SUM2, -27.7 dB with 5 pF on SUM2 alone and
+     -25.6 dB with none. 50 kOhm gave -28.2 dB, 25 kOhm -27.9 dB (10 pF bypasses).
+- Fix: M1's drain cascode XM1C in M1's p-wells, its gate RC from a diode XMB on VREF fed by XMP, a
+  copy of the mirror's cascode-bias diode (a new port BC on bosvc_ystage); the ibuffer amplifier's
+  load on vf, filtered by XRF (100 kOhm) and XCF (10 pF); XCB, 5 pF from SUM2 to VDD in the idac.
+  The cascode leaves dm 0.22 V above Y and M1C 0.24 V at code 15, ss_cold. psr_band on the
+  schematic of these three cells (the followers and mirror extracted) reads VLP -30.8, -30.0 and
+  -31.7 dB and VHP -32.1, -31.6 and -32.4 dB at worst over the band and both codes (tt, ss_cold,
+  ff_hot).
+
+## VREF's ripple (review F6, rows function_vref and function_vref_lp)
+- **VREF from the rippled rail.** With VREF = VDD/2 of the pin the review read hp_gain 0.700-1.181
+  with 50 mV. Two routes were weighed with numbers from bench psr_band's VREF pass (an .ac of VREF
+  alone, release 0.3 design, extracted core):
+  - VREF's share on VHP - VREF is -8.4 dB at 2 MHz and -1.9 dB at 4 MHz at code 4, and -5.2 and
+    +1.2 dB at code 15 (tt). Of this only X2's own lag (R2 on about 0.15 pF, about -13 dB at
+    4 MHz) and the follower's would cancel against an output reference. The larger part is C1's:
+    Y2 follows VREF through the ibuffer's loop and Y through the replica and M1, and the
+    capacitance of both nodes to VSS (isolbox ring, wiring, C1's bottom plate) draws sC VREF
+    through C1 into X2. An output reference VREFO would not cancel it, and would cost a fourth
+    follower (0.36-0.50 mW).
+  - A rated ripple: with 5 mV (peak) on VREF in phase with 20 mV on VDD, hp_gain reads
+    0.886-0.995 over four phases at tt and ss_cold; with 10 mV 0.841-1.039 (signoff sim buck_psr,
+    release 0.3 design with the HP follower drawn).
+  The rating was chosen: VREF's ripple at most 5 mV (peak) from 0.5 to 4 MHz, and the rows run at
+  that rating.
+
+## LP THD on a DC input (review F7, rows thd_dc15 and thd_dc4)
+- **The rating held only without DC.** M1 carries Icon - I_dc, so with the DC share at +0.4 I/I_M1
+  and f/f_c both grow: 1.62 % at code 15 and 5 uApp, ss_cold. Fix: the amplitude is rated at the
+  worst end of the DC share. At ss_cold and x = +0.4 (signoff sim thd_code, release 0.3 design):
+  code 15 0.94 % at 3 uApp and 0.78 % at 2.5 uApp; code 4 0.93 % at 0.35 uApp and 0.80 % at
+  0.3 uApp. The rows take 2.5 and 0.3 uApp. The model's harmonics now take the DC share, and the
+  datasheet's table of ratings gives both.
