@@ -21,9 +21,10 @@ XMA4 g d2 vf vf sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68
 
 * load supply, filtered
 * the load's gds and capacitances put VDD's ripple into g, and the loop turns that current into an
-* error on Y2 that C1 carries to X2. 100 kOhm and 10 pF (160 kHz) take the ripple off the load from
-* 0.5 MHz up; the 3 uA of the load drop 0.23-0.4 V, which leaves g 0.15 V of range at ss_cold.
-XRF VDD vf VSS rppd w=1u l=385u b=0
+* error on Y2 that C1 carries to X2. 50 kOhm and 10 pF (320 kHz) take the ripple off the load from
+* 0.5 MHz up; the load's 3-4 uA drop 0.12-0.2 V (100 kOhm left MA4 at the edge of saturation at
+* 3.0 V and 125 C).
+XRF VDD vf VSS rppd w=1u l=192.5u b=0
 XCF vf VSS cap_cmim w=81.65u l=81.65u
 
 * compensation, g to VSS

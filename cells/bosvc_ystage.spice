@@ -16,10 +16,11 @@ XM1C D RC dm Y sg13_hv_nmos w=40u l=0.5u ng=4 as=8.4p ad=6p ps=50.4u pd=32.4u
 * one finger of M1 at ICR = Icon/4 takes M1's Vgs, so Y sits on VREF.
 XM2 R R VREF VREF sg13_hv_nmos w=3.3u l=1u ng=1 as=1.122p ad=1.122p ps=7.28u pd=7.28u
 
-* cascode bias, VREF-referred, in m2's p-well
-* 2/4 um at ICB's copy (Icon/4) runs about 140 times M1C's density, so RC - Vgs(M1C) puts dm
-* near VREF + 0.2 V at every code.
-XMB RC RC VREF VREF sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode bias, VREF-referred
+* its body on VSS lifts its Vgs above M1C's by the body effect, not by a density ratio whose
+* share grows with temperature: 40/1 um at ICB's copy (Icon/4) puts dm 0.23 V above Y at code 15
+* from -40 to 125 C at 3.0 V, and leaves M1C 0.22 V.
+XMB RC RC VREF VSS sg13_hv_nmos w=40u l=1u ng=4 as=8.4p ad=6p ps=50.4u pd=32.4u
 * a copy of the mirror's cascode-bias diode (2/3 um on BC)
 XMP RC BC VDD VDD sg13_hv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
