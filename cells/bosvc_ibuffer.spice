@@ -25,7 +25,9 @@ XMA4 g d2 vf vf sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68
 * 0.5 MHz up; the load's 3-4 uA drop 0.12-0.2 V (100 kOhm left MA4 at the edge of saturation at
 * 3.0 V and 125 C).
 XRF VDD vf VSS rppd w=1u l=192.5u b=0
-XCF vf VSS cap_cmim w=81.65u l=81.65u
+* two squares, since one MIM may not pass 5625 um2 (MIM.g)
+XCFA vf VSS cap_cmim w=57.74u l=57.74u
+XCFB vf VSS cap_cmim w=57.74u l=57.74u
 
 * compensation, g to VSS
 * 104 fF and 40 kOhm are set for 60 deg of phase margin at r_Y = 45 kOhm (ff_hot) and Z_Y2(1 MHz)

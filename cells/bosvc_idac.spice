@@ -58,7 +58,7 @@ XMP1C SUM2 SUM2 SUM SUM sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u 
 * stack bypass
 * the dac's drains hold SUM2 to VSS, so as SUM2 follows VDD their current came out of the stack and
 * every copy (ICY, ICX, ICR) carried the supply ripple; 5 pF to VDD carries it instead.
-XCB SUM2 VDD cap_cmim w=57.75u l=57.75u
+XCB SUM2 VDD cap_cmim w=57.74u l=57.74u
 * mirror, a copy of the stack
 XMP2 nP2 SUM VDD VDD sg13_hv_pmos w=60u l=8u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
 XMPC2 N SUM2 nP2 nP2 sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u

@@ -417,11 +417,17 @@ the extracted core).
      -25.6 dB with none. 50 kOhm gave -28.2 dB, 25 kOhm -27.9 dB (10 pF bypasses).
 - Fix: M1's drain cascode XM1C in M1's p-wells, its gate RC from a diode XMB on VREF fed by XMP, a
   copy of the mirror's cascode-bias diode (a new port BC on bosvc_ystage); the ibuffer amplifier's
-  load on vf, filtered by XRF (100 kOhm) and XCF (10 pF); XCB, 5 pF from SUM2 to VDD in the idac.
-  The cascode leaves dm 0.22 V above Y and M1C 0.24 V at code 15, ss_cold. psr_band on the
-  schematic of these three cells (the followers and mirror extracted) reads VLP -30.8, -30.0 and
-  -31.7 dB and VHP -32.1, -31.6 and -32.4 dB at worst over the band and both codes (tt, ss_cold,
-  ff_hot).
+  load on vf, filtered by XRF (50 kOhm) and XCFA, XCFB (10 pF); XCB, 5 pF from SUM2 to VDD in the idac.
+  psr_band on the schematic of these three cells (the followers and mirror extracted) reads VLP
+  -31.0, -30.4 and -31.6 dB and VHP -33.1, -33.0 and -32.7 dB at worst over the band and both codes
+  (tt, ss_cold, ff_hot), and -30.1 / -30.2 dB at the ss hot crossing.
+- **The first cut lost the rejection at 3.0 V and 125 C (ss hot crossing, -17.6 dB at 0.5 MHz).**
+  Two causes. XMB was a 2/4 um diode in M2's p-well that took its Vgs above M1C's from a density
+  ratio of about 140, a share n Ut ln(140) that grows with temperature: dm - Y went from 0.22 V at
+  -40 C to 0.33 V at 125 C and left M1C 0.12 V, at the edge of saturation. And 100 kOhm dropped
+  0.4 V at 125 C (wcs), so MA4 had 0.15 V. Fix: XMB 40/1 um with its body on VSS, whose Vgs rises by
+  the body effect (dm - Y 0.23 V at both ends of the temperature range, diagnostic deck), and
+  XRF 50 kOhm.
 
 ## VREF's ripple (review F6, rows function_vref and function_vref_lp)
 - **VREF from the rippled rail.** With VREF = VDD/2 of the pin the review read hp_gain 0.700-1.181
