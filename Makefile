@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := bosvc_ystage bosvc_yxmirror bosvc_idac bosvc_zfollower
 
-.PHONY: all setup demo check test pytest layout ystage-lvs png signoff pending sim buck transfer r8 sweep datasheet crossings clean
+.PHONY: all setup demo check test pytest layout ystage-lvs top-lvs png signoff pending sim buck transfer r8 sweep datasheet crossings clean
 
 all: test
 
@@ -31,16 +31,20 @@ test: pytest layout ystage-lvs signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core: GDS of each cell from layout/core.tcl, and bosvc_ystage's own extracted netlist
-# (Magic's extraction with the isolated p-wells added as isolbox lines), all under build/layout
+# the drawn core: GDS of each cell from layout/core.tcl, the macro bosvc from layout/top.tcl (GDS and
+# LEF), and the extracted netlists of bosvc_ystage and bosvc (Magic's extraction with the isolated
+# p-wells added as isolbox lines), all under build/layout
 layout:
 	mkdir -p build
 	$(MAGIC) layout/core.tcl > build/layout.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py build/layout/bosvc_zfollower.gds
-	$(MAGIC) layout/extract.tcl > build/extract.log 2>&1
 	@for c in $(DRAWN); do test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds (see build/layout.log)"; exit 1; }; done
-	@test -s build/layout/bosvc_ystage.extracted.spice || { echo "layout: no extracted bosvc_ystage (see build/extract.log)"; exit 1; }
-	@grep "^margin" build/layout.log
+	$(MAGIC) layout/top.tcl > build/top.log 2>&1
+	@test -s build/layout/bosvc.gds && test -s build/layout/bosvc.lef || { echo "layout: no build/layout/bosvc.gds or .lef (see build/top.log)"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/bosvc.gds
+	$(MAGIC) layout/extract.tcl > build/extract.log 2>&1
+	@for c in bosvc_ystage bosvc; do test -s build/layout/$$c.extracted.spice || { echo "layout: no extracted $$c (see build/extract.log)"; exit 1; }; done
+	@grep -h "^margin" build/layout.log build/top.log
 
 # stand-in for signoff's lvs of bosvc_ystage, which refuses the isolbox: netgen with the kit's setup
 # matches the MOS devices of Magic's extraction (dummies dropped) and the isolbox lines written from
@@ -52,6 +56,19 @@ ystage-lvs: layout
 	@grep -q "Circuits match uniquely" build/layout/ystage_lvs.out \
 	  && echo "ystage-lvs: bosvc_ystage's devices and nets match its schematic (netgen, isolbox by the extraction step)" \
 	  || { echo "ystage-lvs: FAIL, see build/layout/ystage_lvs.out"; exit 1; }
+
+# stand-in for signoff's lvs of the macro, which refuses the isolbox: netgen with the kit's setup
+# matches Magic's flat extraction of bosvc (shorted dummies dropped, isolbox lines from the drawn
+# nBuLay) against the flattened schematic, which leaves out the cparasitic wire loads of
+# cells/bosvc.spice (estimates, no devices of the layout); like ystage-lvs it does not show that
+# each nBuLay is tied to VDD
+top-lvs: layout
+	{ cat cells/bosvc_*.spice; grep -v cparasitic cells/bosvc.spice; } > build/layout/bosvc.schematic.spice
+	cd build/layout && netgen -batch lvs "bosvc.lvs.spice bosvc" "bosvc.schematic.spice bosvc" \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl top_lvs.out > ../top_lvs.log 2>&1
+	@grep -q "Circuits match uniquely" build/layout/top_lvs.out \
+	  && echo "top-lvs: bosvc's devices and nets match its flattened schematic (netgen, isolbox by the extraction step)" \
+	  || { echo "top-lvs: FAIL, see build/layout/top_lvs.out"; exit 1; }
 
 # a PNG of each drawn cell for the docs (doc/layout_CELL.png), outside CI
 png: layout

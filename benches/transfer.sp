@@ -14,8 +14,8 @@ reset
 op
 let r1 = 0.1 / abs(i(vtw1))
 let r2 = 0.1 / abs(i(vtw2))
-* c1 as the model gives it at this corner
-let c1 = @c.xdut.xc1.c1[capacitance]
+* c1, four mim squares, as the model gives it at this corner
+let c1 = @c.xdut.xc1a.c1[capacitance] + @c.xdut.xc1b.c1[capacitance] + @c.xdut.xc1c.c1[capacitance] + @c.xdut.xc1d.c1[capacitance]
 set passives = "r1=$&r1 r2=$&r2 c1=$&c1"
 * g_Y at 100 Hz less the source's 10 MOhm shunt, as bench ystage reads it
 ac lin 1 100 100
@@ -32,7 +32,7 @@ reset
 op
 let r1 = 0.1 / abs(i(vtw1))
 let r2 = 0.1 / abs(i(vtw2))
-let c1 = @c.xdut.xc1.c1[capacitance]
+let c1 = @c.xdut.xc1a.c1[capacitance] + @c.xdut.xc1b.c1[capacitance] + @c.xdut.xc1c.c1[capacitance] + @c.xdut.xc1d.c1[capacitance]
 set passives = "r1=$&r1 r2=$&r2 c1=$&c1"
 ac lin 1 100 100
 let gy = real(1 / v(iin)) - 1e-7

@@ -103,6 +103,15 @@ def top_passives(top: Path = ROOT / "cells" / "bosvc.spice") -> list[tuple[str, 
     return found
 
 
+def _units_added(passives: dict[str, np.ndarray]) -> dict[str, np.ndarray]:
+    """Parallel units of one passive (xc1a .. xc1d) added up under its name (xc1)."""
+    total: dict[str, np.ndarray] = {}
+    for name, y in passives.items():
+        stem = re.sub(r"(?<=\d)[a-z]$", "", name)
+        total[stem] = total.get(stem, 0) + y
+    return total
+
+
 def passive_deck(passives, header: Path) -> str:
     lines = ["bosvc model block: the top level's resistors and capacitors, each from its first net",
              f".include {header}"]
@@ -340,7 +349,7 @@ def read_blocks(folder: Path, header: Path, netlist: Path) -> Blocks:
         icy={c: abs(dop[c]["icy"]) for c in CODES}, icx={c: abs(dop[c]["icx"]) for c in CODES},
         y_icy={c: _on_grid(data(f"idac_yicy_{c}.txt"), "yicy") for c in CODES},
         y_icx={c: _on_grid(data(f"idac_yicx_{c}.txt"), "yicx") for c in CODES},
-        passives={name: _on_grid(pdata, f"y{name}") for name in (p[0].lower() for p in passives)},
+        passives=_units_added({name: _on_grid(pdata, f"y{name}") for name in (p[0].lower() for p in passives)}),
         nets=nets, r_src=r_src, c_src=c_src)
 
     for name, file, vector in (("ystage", "ystage_noise.txt", "ind"), ("yxmirror", "yxmirror_noise.txt", "ino"),

@@ -17,8 +17,12 @@ XZF1 X1 VLP IB1 VDD VSS bosvc_zfollower
 
 * c1, 20 pF
 * the bottom plate (100 fF to substrate, in XW2) goes to Y2, where the ibuffer's low input
-* impedance hides it.
-XC1 IIN Y2 cap_cmim w=115.47u l=115.47u
+* impedance hides it. four 57.74 um squares (13336 um2 in all), since the kit allows 5625 um2
+* a mim (MIM.g).
+XC1A IIN Y2 cap_cmim w=57.74u l=57.74u
+XC1B IIN Y2 cap_cmim w=57.74u l=57.74u
+XC1C IIN Y2 cap_cmim w=57.74u l=57.74u
+XC1D IIN Y2 cap_cmim w=57.74u l=57.74u
 
 * second conveyor
 XIB Y2 X2 VREF IB3 VDD VSS bosvc_ibuffer

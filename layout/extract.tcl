@@ -1,48 +1,62 @@
 set here [file dirname [file normalize [info script]]]
 cd [file join $here .. build layout]
-set cell bosvc_ystage
 
-gds read $cell.gds
-load $cell
-select top cell
-extract do local
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice -o $cell.magic.spice
+# magic's flat extraction of a cell's GDS, with the isolbox lines that core.tcl or top.tcl wrote
+proc flat {cell} {
+    gds read $cell.gds
+    load $cell
+    select top cell
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice -o $cell.magic.spice
 
-# each nBuLay is its NWell ring's node, which is tied to VDD
-set f [open $cell.magic.spice]
-set text [read $f]
-close $f
-regsub -all {dw_[0-9n_]+#} $text VDD text
-set kept {}
-foreach line [split $text \n] {
-    if {[regexp {^C\S* (\S+) (\S+) } $line -> a b] && $a eq $b} continue
-    lappend kept $line
+    # each nBuLay is its NWell ring's node, which is tied to VDD
+    set f [open $cell.magic.spice]
+    set text [read $f]
+    close $f
+    regsub -all {[^\s]*dw_[0-9n_]+#} $text VDD text
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp {^C\S* (\S+) (\S+) } $line -> a b] && $a eq $b} continue
+        lappend kept $line
+    }
+    set text [join $kept \n]
+
+    # ports in the schematic's order
+    # a GDS rewritten by extblock.py loses the order, and magic then takes other labels as ports too
+    set f [open ../../cells/$cell.spice]
+    regexp -line "^\\.subckt $cell .*$" [read $f] header
+    close $f
+    regsub -line "^\\.subckt $cell .*$" $text $header text
+
+    # isolbox lines from the drawn nBuLay, since magic extracts none
+    set f [open $cell.isolbox]
+    set boxes [split [string trim [read $f]] \n]
+    close $f
+    set lines {}
+    set i 0
+    foreach b $boxes { lappend lines "XISO[incr i] $b" }
+    regsub {\n\.ends} $text "\n[join $lines \n]\n.ends" text
+    set f [open $cell.extracted.spice w]
+    puts -nonewline $f $text
+    close $f
+
+    # netlist for the stand-in match, without capacitors and shorted dummies
+    set f [open $cell.lvs.spice w]
+    foreach line [split $text \n] {
+        if {[string match C* $line]} continue
+        if {[regexp {^X\S* (\S+) \S+ (\S+) \S+ sg13_hv_} $line -> d s] && $d eq $s} continue
+        if {[regexp {^X\S* (\S+) (\S+) \S+ rppd } $line -> a b] && $a eq $b} continue
+        puts $f $line
+    }
+    close $f
 }
-set text [join $kept \n]
 
-# isolbox lines from the drawn nBuLay, since magic extracts none
-set f [open $cell.isolbox]
-set boxes [split [string trim [read $f]] \n]
-close $f
-set lines {}
-set i 0
-foreach b $boxes { lappend lines "XISO[incr i] $b" }
-regsub {\n\.ends} $text "\n[join $lines \n]\n.ends" text
-set f [open $cell.extracted.spice w]
-puts -nonewline $f $text
-close $f
-
-# netlist for the stand-in match, without capacitors and dummies
-set f [open $cell.lvs.spice w]
-foreach line [split $text \n] {
-    if {[string match C* $line]} continue
-    if {[regexp {^X\S* (\S+) \S+ (\S+) \S+ sg13_hv_} $line -> d s] && $d eq $s} continue
-    puts $f $line
-}
-close $f
+# bosvc_ystage alone, then the whole macro
+gds noduplicates true
+foreach cell {bosvc_ystage bosvc} { flat $cell }
 quit -noprompt

@@ -160,8 +160,15 @@ def test_points_parse_and_fail():
 def test_top_passives_of_the_filter():
     found = {name.lower(): (a, b, tail.split()[0]) for name, a, b, tail in model.top_passives()}
     assert found["xr1"] == ("X1", "VREF", "rppd")
-    assert found["xc1"] == ("IIN", "Y2", "cap_cmim")
+    assert all(found[f"xc1{unit}"] == ("IIN", "Y2", "cap_cmim") for unit in "abcd")
     assert all(kind == "cparasitic" for name, (_, _, kind) in found.items() if name.startswith("xw"))
+
+
+def test_units_of_one_passive_added():
+    y = np.ones(3)
+    added = model._units_added({"xc1a": y, "xc1b": 2 * y, "xr1": y, "xw10": y, "xcr": y})
+    assert sorted(added) == ["xc1", "xcr", "xr1", "xw10"]
+    assert np.allclose(added["xc1"], 3 * y)
 
 
 def test_top_passives_none_fails(tmp_path):

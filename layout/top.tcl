@@ -1,0 +1,338 @@
+set here [file dirname [file normalize [info script]]]
+cd [file join $here .. build layout]
+units microns
+snap internal
+
+# blocks as core.tcl wrote them, read-only so that their GDS goes out unchanged
+gds readonly true
+gds noduplicates true
+set blocks {bosvc_idac bosvc_ystage bosvc_yxmirror bosvc_zfollower}
+foreach cell $blocks { gds read $cell.gds }
+file delete bosvc.mag
+load bosvc
+box values 0 0 1um 1um
+units internal
+set scale [lindex [box values] 2]
+units microns
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
+    paint $layer
+}
+proc square {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+
+# via n joins metal n and n + 1: cut, half size, then the half sizes of both pads
+set cuts {
+    1 {via1 0.1 m1 0.15 m2 0.19}
+    2 {via2 0.1 m2 0.19 m3 0.19}
+    3 {via3 0.1 m3 0.19 m4 0.24}
+    4 {via4 0.1 m4 0.24 m5 0.24}
+    5 {via5 0.31 m5 0.41 m6 0.82}
+    6 {via6 0.95 m6 1.0 m7 1.0}
+}
+proc stack {x y from to} {
+    for {set n $from} {$n < $to} {incr n} {
+        lassign [dict get $::cuts $n] cut h a ha b hb
+        square $a $x $y $ha
+        square $b $x $y $hb
+        square $cut $x $y $h
+    }
+}
+
+# wire through points, metal4 across and metal5 along y, a via at each bend
+set lines {}
+set iso {}
+proc route {net w args} {
+    set h [expr {$w / 2.0}]
+    lassign $args x0 y0
+    foreach {x1 y1} [lrange $args 2 end] {
+        set layer [expr {$y0 == $y1 ? "m4" : "m5"}]
+        set r [list [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]]
+        rect $layer {*}$r
+        lappend ::lines [list $net $layer $w {*}$r]
+        if {[info exists bend]} { stack $x0 $y0 4 5 }
+        set bend 1
+        lassign [list $x1 $y1] x0 y0
+    }
+}
+
+# block placed with its origin at x y; ports from the labels that core.tcl saved
+proc place {name cell x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    dict set ::cells $name $cell
+    set f [open $cell.mag]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[regexp {^rlabel \S+ (\S+) (\S+) (\S+) (\S+) \S+ (\S+)$} $line -> a b c d port]} {
+            dict set ::ports $name $port [list [expr {$x + ($a + $c) / 2.0 / $::scale}] [expr {$y + ($b + $d) / 2.0 / $::scale}]]
+        }
+    }
+}
+proc at {name port} { dict get $::ports $name $port }
+proc px {name port} { lindex [at $name $port] 0 }
+proc py {name port} { lindex [at $name $port] 1 }
+# a block's metal3 port up to metal4 or metal5
+proc up {name port {top 4}} { stack {*}[at $name $port] 3 $top }
+
+# a block's isolated p-wells for the extraction step, named as in cells/bosvc.spice
+proc isolated {name nets} {
+    set f [open [dict get $::cells $name].isolbox]
+    foreach line [split [string trim [read $f]] \n] {
+        lappend ::iso [lreplace $line 0 0 [dict get $nets [lindex $line 0]]]
+    }
+    close $f
+}
+
+# rppd centred at x y, heads widened as in core.tcl
+proc resistor {name x y} {
+    set cell [magic::gencell_makecell sg13g2::rppd w 2 l 385.5 bar 0 vias 0]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    foreach s {1 -1} {
+        rect m1 [expr {$x - 0.98}] [expr {$y + $s * 193.03 - 0.18}] [expr {$x + 0.98}] [expr {$y + $s * 193.03 + 0.18}]
+    }
+    # own p+ ring up to metal4 for VSS
+    stack [expr {$x - 1.56}] $y 1 4
+}
+proc head {x y side} { list $x [expr {$y + ($side eq "top" ? 193.03 : -193.03)}] }
+# dummy: both heads on its own ring
+proc dummy {name x y} {
+    resistor $name $x $y
+    foreach s {1 -1} {
+        rect m1 [expr {$x - 0.2}] [expr {$y + $s * 193.03}] [expr {$x + 0.2}] [expr {$y + $s * 193.82}]
+    }
+}
+
+# cap_cmim w x w centred at x y
+# the bottom plate (metal5) reaches 0.6 um past the mim, the top plate (topmetal1) 0.2 um inside
+proc mim {name w x y} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w wmax $w lmax $w]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+# four squares in a 2 x 2 array, bottom plates abutting and top plates joined on topmetal1
+proc mims {name w x y} {
+    set p [expr {$w + 1.2}]
+    foreach {i dx dy} {a -1 -1 b 1 -1 c -1 1 d 1 1} {
+        mim $name$i $w [expr {$x + $dx * $p / 2}] [expr {$y + $dy * $p / 2}]
+    }
+    set h [expr {$p / 2 + $w / 2 - 0.2}]
+    rect m6 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+# top plate out on topmetal1 to a metal5 island at x y, which must lie 1 um clear of the bottom plate
+proc top_plate {x y xp} {
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] $xp [expr {$y + 0.82}]
+    stack $x $y 5 6
+}
+proc top_plate_y {x y yp} {
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] $yp
+    stack $x $y 5 6
+}
+# bottom plate tab from the plate edge xe to a via at x y
+proc bottom_plate {x y xe} {
+    rect m5 $x [expr {$y - 0.3}] $xe [expr {$y + 0.3}]
+    stack $x $y 4 5
+}
+
+# internal net named for the extraction, on top-cell metal
+proc name {net layer x y} {
+    box values [expr {$x - 0.05}]um [expr {$y - 0.05}]um [expr {$x + 0.05}]um [expr {$y + 0.05}]um
+    label $net c $layer
+}
+# port on metal at the macro's edge, in the subcircuit's order
+proc edge {net layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $net c $layer
+    port make [incr ::port]
+}
+
+# supply ring: topmetal1 sides, topmetal2 top and bottom, joined at the corners
+proc ring {inset w} {
+    set a $inset
+    set b [expr {$inset + $w}]
+    set c [expr {$::W - $inset - $w}]
+    set d [expr {$::W - $inset}]
+    set e [expr {$::H - $inset - $w}]
+    set f [expr {$::H - $inset}]
+    rect m6 $a $a $b $f
+    rect m6 $c $a $d $f
+    rect m7 $a $a $d $b
+    rect m7 $a $e $d $f
+    foreach {x0 y0 x1 y1} [list $a $a $b $b $c $a $d $b $a $e $b $f $c $e $d $f] {
+        rect via6 $x0 $y0 $x1 $y1
+    }
+}
+
+# p+ substrate ring on a box
+proc subring {x0 y0 x1 y1} {
+    foreach {u0 v0 u1 v1 dir} [list $x0 $y0 $x0 $y1 v $x1 $y0 $x1 $y1 v $x0 $y0 $x1 $y0 h $x0 $y1 $x1 $y1 h] {
+        rect m1 [expr {$u0 - 0.085}] [expr {$v0 - 0.085}] [expr {$u1 + 0.085}] [expr {$v1 + 0.085}]
+        rect psd [expr {$u0 - 0.155}] [expr {$v0 - 0.155}] [expr {$u1 + 0.155}] [expr {$v1 + 0.155}]
+        if {$dir eq "v"} {
+            rect psc [expr {$u0 - 0.085}] [expr {$v0 + 0.3}] [expr {$u1 + 0.085}] [expr {$v1 - 0.3}]
+        } else {
+            rect psc [expr {$u0 + 0.3}] [expr {$v0 - 0.085}] [expr {$u1 - 0.3}] [expr {$v1 + 0.085}]
+        }
+    }
+}
+
+# floorplan
+# the rppd bank along the left side sets the height; the idac across the top with its sinks
+# facing down onto the ystage, the yxmirror beside it, c1 against the ystage's y side with iin
+# at the right edge; the followers' output stages stay 60 um or more right of the bank.
+set W 358
+set H 416
+set port 0
+
+# R1 and R2 between dummies, X1 and X2 ends at opposite ends, VREF at the others
+set bank 208
+dummy rd1 16 $bank
+resistor r1 20 $bank
+dummy rd2 24 $bank
+resistor r2 28 $bank
+dummy rd3 32 $bank
+route VSS 0.6 2 $bank 30.44 $bank
+stack 2 $bank 4 6
+
+place xidac bosvc_idac 180 322
+place xys bosvc_ystage [expr {[px xidac ICY] + 13.97}] 300
+isolated xys {Y IIN VREF VREF}
+place xyx bosvc_yxmirror 154 290
+place xzf1 bosvc_zfollower 100 235
+mim xcr 36.5 65 291
+mims xc1 57.74 282.0 253
+
+# lanes beside the bank (metal5) and channel tracks under the idac (metal4)
+set lane_x1 36.5
+set lane_vref 37.7
+set track_ib1 315.4
+set track_bc 316.6
+set track_r 317.8
+set track_x1 319.0
+
+# X1: R1's top head, ICX, the mirror's output and the follower's input
+stack {*}[head 20 $bank top] 1 5
+route X1 0.38 20 [expr {$bank + 193.03}] 20 403 $lane_x1 403 $lane_x1 $track_x1 [px xidac ICX] $track_x1 {*}[at xidac ICX]
+up xidac ICX 5
+up xyx OUT 5
+route X1 0.38 {*}[at xyx OUT] [px xyx OUT] $track_x1
+stack [px xyx OUT] $track_x1 4 5
+up xzf1 IN 5
+route X1 0.38 {*}[at xzf1 IN] [px xzf1 IN] $track_x1
+stack [px xzf1 IN] $track_x1 4 5
+name X1 m4 100 $track_x1
+
+# VREF: a lane from the top edge to R1's bottom head, with R2's top head, XCR and the ystage
+stack {*}[head 28 $bank top] 1 4
+route VREF 0.38 28 [expr {$bank + 193.03}] $lane_vref [expr {$bank + 193.03}]
+stack $lane_vref [expr {$bank + 193.03}] 4 5
+stack {*}[head 20 $bank bot] 1 5
+route VREF 0.38 20 [expr {$bank - 193.03}] 20 13.0 $lane_vref 13.0 $lane_vref [expr {$H - 0.19}]
+up xys VREF 5
+route VREF 0.38 {*}[at xys VREF] [px xys VREF] 285 $lane_vref 285
+stack $lane_vref 285 4 5
+bottom_plate 44.9 285 [expr {65 - 18.25}]
+
+# Y: ICY down to the ystage, across to c1's top plate, and out to the right edge
+up xidac ICY 5
+up xys Y 5
+route IIN 0.38 {*}[at xidac ICY] {*}[at xys Y] 220.4 [py xys Y]
+top_plate 220.4 [py xys Y] 230
+stack 220.4 [py xys Y] 4 5
+top_plate 343.0 253 330
+stack 343.0 253 4 5
+route IIN 0.38 343.0 253 [expr {$W - 0.19}] 253
+
+# D: the ystage's drain to the mirror's input
+up xys D
+up xyx IN 5
+route D 0.38 {*}[at xys D] [px xyx IN] [py xys D] {*}[at xyx IN]
+name D m4 170 [py xys D]
+
+# R: the replica gate, ICR and XCR's top plate
+up xys R 5
+up xidac ICR 5
+route R 0.38 {*}[at xys R] [px xys R] $track_r 65 $track_r
+route R 0.38 [px xidac ICR] $track_r {*}[at xidac ICR]
+stack [px xidac ICR] $track_r 4 5
+stack 65 $track_r 4 5
+top_plate_y 65 $track_r 300
+name R m4 100 $track_r
+
+# BC: the mirror's cascode bias to ICB
+up xyx BC 5
+up xidac ICB 5
+route BC 0.38 {*}[at xyx BC] [px xyx BC] $track_bc [px xidac ICB] $track_bc {*}[at xidac ICB]
+name BC m4 250 $track_bc
+
+# IB1 to the follower
+up xidac IB1 5
+up xzf1 IB 5
+route IB1 0.38 {*}[at xidac IB1] [px xidac IB1] $track_ib1 [px xzf1 IB] $track_ib1 {*}[at xzf1 IB]
+name IB1 m4 110 $track_ib1
+
+# supplies: VSS ring outside, VDD ring inside, each block tied to the nearest side
+ring 0 4
+ring 6.5 4
+up xidac VSS 5
+route VSS 0.6 {*}[at xidac VSS] [px xidac VSS] [expr {$H - 2}]
+stack [px xidac VSS] [expr {$H - 2}] 5 7
+up xidac VDD
+route VDD 0.6 {*}[at xidac VDD] 50 [py xidac VDD] 50 [expr {$H - 8.5}]
+stack 50 [expr {$H - 8.5}] 5 7
+up xys VSS 5
+route VSS 0.6 {*}[at xys VSS] [px xys VSS] [expr {$H - 2}]
+stack [px xys VSS] [expr {$H - 2}] 5 7
+up xys VDD 5
+route VDD 0.6 {*}[at xys VDD] [px xys VDD] [expr {$H - 8.5}]
+stack [px xys VDD] [expr {$H - 8.5}] 5 7
+up xyx VDD
+route VDD 0.6 {*}[at xyx VDD] 120 [py xyx VDD] 120 [expr {$H - 8.5}]
+stack 120 [expr {$H - 8.5}] 5 7
+up xzf1 VDD
+route VDD 0.6 {*}[at xzf1 VDD] 8.5 [py xzf1 VDD]
+stack 8.5 [py xzf1 VDD] 4 6
+up xzf1 VSS
+route VSS 0.6 {*}[at xzf1 VSS] 2 [py xzf1 VSS]
+stack 2 [py xzf1 VSS] 4 6
+
+# substrate ring under the VSS ring, tied at the sides
+subring 2 2 [expr {$W - 2}] [expr {$H - 2}]
+foreach y {60 140 280 360} {
+    stack 2 $y 1 6
+    stack [expr {$W - 2}] $y 1 6
+}
+
+# ports in the subcircuit's order
+edge VDD m7 0 [expr {$H - 10.5}] 6.5 [expr {$H - 6.5}]
+edge VSS m7 0 [expr {$H - 4}] 1 $H
+edge VREF m5 [expr {$lane_vref - 0.19}] [expr {$H - 1}] [expr {$lane_vref + 0.19}] $H
+foreach net {IREF} {
+    up xidac $net 5
+    route $net 0.38 {*}[at xidac $net] [px xidac $net] [expr {$H - 0.19}]
+    edge $net m5 [expr {[px xidac $net] - 0.19}] [expr {$H - 1}] [expr {[px xidac $net] + 0.19}] $H
+}
+edge IIN m4 [expr {$W - 1}] [expr {253 - 0.19}] $W [expr {253 + 0.19}]
+foreach net {D3 D2 D1 D0} {
+    up xidac $net 5
+    route $net 0.38 {*}[at xidac $net] [px xidac $net] [expr {$H - 0.19}]
+    edge $net m5 [expr {[px xidac $net] - 0.19}] [expr {$H - 1}] [expr {[px xidac $net] + 0.19}] $H
+}
+up xzf1 OUT 5
+route VLP 0.38 {*}[at xzf1 OUT] [px xzf1 OUT] 0.19
+edge VLP m5 [expr {[px xzf1 OUT] - 0.19}] 0 [expr {[px xzf1 OUT] + 0.19}] 1
+
+set f [open bosvc.isolbox w]
+puts $f [join $iso \n]
+close $f
+select top cell
+save bosvc
+gds write bosvc
+lef write bosvc
+quit -noprompt
