@@ -2,9 +2,16 @@ set here [file dirname [file normalize [info script]]]
 cd [file join $here .. build layout]
 
 # magic's flat extraction of a cell's GDS, with the isolbox lines that core.tcl or top.tcl wrote
-proc flat {cell} {
+# the macro is flattened first: extracted by hierarchy, its blocks' device cells (guard ring as
+# their substrate) pull the isolated p-wells of IIN and VREF into the substrate node, and the
+# wiring capacitance of IIN and VREF is lost
+proc flat {cell {flatten 0}} {
     gds read $cell.gds
     load $cell
+    if {$flatten} {
+        flatten -dotoplabels ${cell}_flat
+        load ${cell}_flat
+    }
     select top cell
     extract do local
     extract all
@@ -18,6 +25,7 @@ proc flat {cell} {
     set f [open $cell.magic.spice]
     set text [read $f]
     close $f
+    regsub -all "${cell}_flat" $text $cell text
     regsub -all {[^\s]*dw_[0-9n_]+#} $text VDD text
     set kept {}
     foreach line [split $text \n] {
@@ -58,5 +66,6 @@ proc flat {cell} {
 
 # bosvc_ystage alone, then the whole macro
 gds noduplicates true
-foreach cell {bosvc_ystage bosvc} { flat $cell }
+flat bosvc_ystage
+flat bosvc 1
 quit -noprompt

@@ -6,7 +6,7 @@ snap internal
 # blocks as core.tcl wrote them, read-only so that their GDS goes out unchanged
 gds readonly true
 gds noduplicates true
-set blocks {bosvc_idac bosvc_ystage bosvc_yxmirror bosvc_zfollower}
+set blocks {bosvc_idac bosvc_ystage bosvc_yxmirror bosvc_zfollower bosvc_hpfollower}
 foreach cell $blocks { gds read $cell.gds }
 file delete bosvc.mag
 load bosvc
@@ -115,14 +115,22 @@ proc mim {name w x y} {
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $name
 }
-# four squares in a 2 x 2 array, bottom plates abutting and top plates joined on topmetal1
+# four squares in a 2 x 2 array
+# top plates 1.64 um apart (TM1.b), joined by four bridges; bottom plates joined on metal5 under the
+# gaps, which leave no topmetal1 over metal5 outside the mims but the bridges
 proc mims {name w x y} {
-    set p [expr {$w + 1.2}]
+    set p [expr {$w - 0.4 + 1.64}]
     foreach {i dx dy} {a -1 -1 b 1 -1 c -1 1 d 1 1} {
         mim $name$i $w [expr {$x + $dx * $p / 2}] [expr {$y + $dy * $p / 2}]
     }
-    set h [expr {$p / 2 + $w / 2 - 0.2}]
-    rect m6 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set e [expr {$p / 2 + $w / 2 + 0.6}]
+    rect m5 [expr {$x - 0.3}] [expr {$y - $e}] [expr {$x + 0.3}] [expr {$y + $e}]
+    rect m5 [expr {$x - $e}] [expr {$y - 0.3}] [expr {$x + $e}] [expr {$y + 0.3}]
+    foreach s {-1 1} {
+        set c [expr {$s * $p / 2}]
+        rect m6 [expr {$x - 1.5}] [expr {$y + $c - 0.82}] [expr {$x + 1.5}] [expr {$y + $c + 0.82}]
+        rect m6 [expr {$x + $c - 0.82}] [expr {$y - 1.5}] [expr {$x + $c + 0.82}] [expr {$y + 1.5}]
+    }
 }
 # top plate out on topmetal1 to a metal5 island at x y, which must lie 1 um clear of the bottom plate
 proc top_plate {x y xp} {
@@ -182,6 +190,41 @@ proc subring {x0 y0 x1 y1} {
     }
 }
 
+# margins to LU.b and wide-line space, printed only (the kit's deck judges both rules)
+# every N+ outside a well is an NMOS inside its own guard ring, so LU.b is measured there; the top
+# adds no N+. wide lines are the top's metal4 and metal5 wires.
+proc margins {} {
+    set lub 0
+    foreach cell [cellname list allcells] {
+        if {![string match sg13_hv_nmos_* $cell]} continue
+        load $cell
+        select top cell
+        lassign [box values] x0 y0 x1 y1
+        set lub [expr {max($lub, min($x1 - $x0, $y1 - $y0) / 2 - 0.3)}]
+    }
+    load bosvc
+    puts [format "margin bosvc LU.b: N+ at most %.2f um from a p+ tie (rule 20 um)" $lub]
+    set space ""
+    foreach a $::lines {
+        lassign $a net layer w x0 y0 x1 y1
+        if {$w <= 0.39} continue
+        foreach b $::lines {
+            lassign $b net2 layer2 w2 u0 v0 u1 v1
+            if {$b eq $a || $layer2 ne $layer} continue
+            set run_x [expr {min($x1, $u1) - max($x0, $u0)}]
+            set run_y [expr {min($y1, $v1) - max($y0, $v0)}]
+            if {$run_x > 1.0} {
+                set gap [expr {max($v0 - $y1, $y0 - $v1)}]
+            } elseif {$run_y > 1.0} {
+                set gap [expr {max($u0 - $x1, $x0 - $u1)}]
+            } else continue
+            if {$gap <= 0 && $net eq $net2} continue
+            if {$space eq "" || $gap < $space} { set space $gap }
+        }
+    }
+    puts [format "margin bosvc wide lines: %.2f um beside a metal4 or metal5 line wider than 0.39 um (rule 0.24 um)" $space]
+}
+
 # floorplan
 # the rppd bank along the left side sets the height; the idac across the top with its sinks
 # facing down onto the ystage, the yxmirror beside it, c1 against the ystage's y side with iin
@@ -205,12 +248,16 @@ place xys bosvc_ystage [expr {[px xidac ICY] + 13.97}] 300
 isolated xys {Y IIN VREF VREF}
 place xyx bosvc_yxmirror 154 290
 place xzf1 bosvc_zfollower 100 235
+place xzf2 bosvc_hpfollower 125 150
 mim xcr 36.5 65 291
 mims xc1 57.74 282.0 253
 
 # lanes beside the bank (metal5) and channel tracks under the idac (metal4)
 set lane_x1 36.5
 set lane_vref 37.7
+set lane_x2 38.9
+set lane_mid 205
+set track_ib2 314.2
 set track_ib1 315.4
 set track_bc 316.6
 set track_r 317.8
@@ -245,9 +292,10 @@ up xys Y 5
 route IIN 0.38 {*}[at xidac ICY] {*}[at xys Y] 220.4 [py xys Y]
 top_plate 220.4 [py xys Y] 230
 stack 220.4 [py xys Y] 4 5
-top_plate 343.0 253 330
-stack 343.0 253 4 5
-route IIN 0.38 343.0 253 [expr {$W - 0.19}] 253
+top_plate 343.0 282.5 330
+stack 343.0 282.5 4 5
+route IIN 0.38 343.0 282.5 [expr {$W - 0.19}] 282.5
+name Y2 m5 282.0 253
 
 # D: the ystage's drain to the mirror's input
 up xys D
@@ -277,6 +325,18 @@ up xzf1 IB 5
 route IB1 0.38 {*}[at xidac IB1] [px xidac IB1] $track_ib1 [px xzf1 IB] $track_ib1 {*}[at xzf1 IB]
 name IB1 m4 110 $track_ib1
 
+# IB2 down the lane between the followers and c1
+up xidac IB2 5
+up xzf2 IB 5
+route IB2 0.38 {*}[at xidac IB2] [px xidac IB2] $track_ib2 $lane_mid $track_ib2 $lane_mid 210 [px xzf2 IB] 210 {*}[at xzf2 IB]
+name IB2 m4 150 210
+
+# X2: R2's bottom head and the HP follower's input
+stack {*}[head 28 $bank bot] 1 4
+up xzf2 IN 5
+route X2 0.38 {*}[at xzf2 IN] [px xzf2 IN] 130 $lane_x2 130 $lane_x2 [expr {$bank - 193.03}] 28 [expr {$bank - 193.03}]
+name X2 m4 60 130
+
 # supplies: VSS ring outside, VDD ring inside, each block tied to the nearest side
 ring 0 4
 ring 6.5 4
@@ -286,12 +346,13 @@ stack [px xidac VSS] [expr {$H - 2}] 5 7
 up xidac VDD
 route VDD 0.6 {*}[at xidac VDD] 50 [py xidac VDD] 50 [expr {$H - 8.5}]
 stack 50 [expr {$H - 8.5}] 5 7
-up xys VSS 5
-route VSS 0.6 {*}[at xys VSS] [px xys VSS] [expr {$H - 2}]
-stack [px xys VSS] [expr {$H - 2}] 5 7
-up xys VDD 5
-route VDD 0.6 {*}[at xys VDD] [px xys VDD] [expr {$H - 8.5}]
-stack [px xys VDD] [expr {$H - 8.5}] 5 7
+# the ystage's few uA on narrow lines, stepped 5 um off the Y line before going up
+up xys VSS
+route VSS 0.38 {*}[at xys VSS] 178.5 [py xys VSS] 178.5 [expr {$H - 2}]
+stack 178.5 [expr {$H - 2}] 5 7
+up xys VDD
+route VDD 0.38 {*}[at xys VDD] 180.0 [py xys VDD] 180.0 [expr {$H - 8.5}]
+stack 180.0 [expr {$H - 8.5}] 5 7
 up xyx VDD
 route VDD 0.6 {*}[at xyx VDD] 120 [py xyx VDD] 120 [expr {$H - 8.5}]
 stack 120 [expr {$H - 8.5}] 5 7
@@ -301,6 +362,13 @@ stack 8.5 [py xzf1 VDD] 4 6
 up xzf1 VSS
 route VSS 0.6 {*}[at xzf1 VSS] 2 [py xzf1 VSS]
 stack 2 [py xzf1 VSS] 4 6
+
+up xzf2 VDD
+route VDD 0.6 {*}[at xzf2 VDD] 8.5 [py xzf2 VDD]
+stack 8.5 [py xzf2 VDD] 4 6
+up xzf2 VSS
+route VSS 0.6 {*}[at xzf2 VSS] 2 [py xzf2 VSS]
+stack 2 [py xzf2 VSS] 4 6
 
 # substrate ring under the VSS ring, tied at the sides
 subring 2 2 [expr {$W - 2}] [expr {$H - 2}]
@@ -318,7 +386,7 @@ foreach net {IREF} {
     route $net 0.38 {*}[at xidac $net] [px xidac $net] [expr {$H - 0.19}]
     edge $net m5 [expr {[px xidac $net] - 0.19}] [expr {$H - 1}] [expr {[px xidac $net] + 0.19}] $H
 }
-edge IIN m4 [expr {$W - 1}] [expr {253 - 0.19}] $W [expr {253 + 0.19}]
+edge IIN m4 [expr {$W - 1}] [expr {282.5 - 0.19}] $W [expr {282.5 + 0.19}]
 foreach net {D3 D2 D1 D0} {
     up xidac $net 5
     route $net 0.38 {*}[at xidac $net] [px xidac $net] [expr {$H - 0.19}]
@@ -327,7 +395,11 @@ foreach net {D3 D2 D1 D0} {
 up xzf1 OUT 5
 route VLP 0.38 {*}[at xzf1 OUT] [px xzf1 OUT] 0.19
 edge VLP m5 [expr {[px xzf1 OUT] - 0.19}] 0 [expr {[px xzf1 OUT] + 0.19}] 1
+up xzf2 OUT 5
+route VHP 0.38 {*}[at xzf2 OUT] [px xzf2 OUT] 0.19
+edge VHP m5 [expr {[px xzf2 OUT] - 0.19}] 0 [expr {[px xzf2 OUT] + 0.19}] 1
 
+margins
 set f [open bosvc.isolbox w]
 puts $f [join $iso \n]
 close $f
