@@ -406,5 +406,5 @@ close $f
 select top cell
 save bosvc
 gds write bosvc
-lef write bosvc
+lef write bosvc -hide
 quit -noprompt
