@@ -24,9 +24,9 @@ check: setup test
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-# the test command: unit tests of the measurement code, the drawn core built from its script, then
-# every sign-off configuration whole
-test: pytest layout ystage-lvs signoff
+# the test command: unit tests of the measurement code, the drawn cells and the macro built from
+# their scripts with the two stand-in matches, then every sign-off configuration whole
+test: pytest layout ystage-lvs top-lvs signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -71,9 +71,9 @@ top-lvs: layout
 	  && echo "top-lvs: bosvc's devices and nets match its flattened schematic (netgen, isolbox by the extraction step)" \
 	  || { echo "top-lvs: FAIL, see build/layout/top_lvs.out"; exit 1; }
 
-# a PNG of each drawn cell for the docs (doc/layout_CELL.png), outside CI
+# a PNG of each drawn cell and of the macro for the docs (doc/layout_CELL.png), outside CI
 png: layout
-	$(PYTHON_EXE) layout/png.py $(DRAWN)
+	$(PYTHON_EXE) layout/png.py $(DRAWN) bosvc
 
 signoff: pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c -j $(JOBS); done

@@ -6,7 +6,7 @@ snap internal
 # blocks as core.tcl wrote them, read-only so that their GDS goes out unchanged
 gds readonly true
 gds noduplicates true
-set blocks {bosvc_idac bosvc_ystage bosvc_yxmirror bosvc_zfollower bosvc_hpfollower}
+set blocks {bosvc_idac bosvc_ystage bosvc_yxmirror bosvc_zfollower bosvc_hpfollower bosvc_ibuffer}
 foreach cell $blocks { gds read $cell.gds }
 file delete bosvc.mag
 load bosvc
@@ -57,17 +57,22 @@ proc route {net w args} {
 }
 
 # block placed with its origin at x y; ports from the labels that core.tcl saved
-proc place {name cell x y} {
+proc place {name cell x y {flip 0}} {
     box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    if {$flip} {
+        getcell $cell h child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    }
     identify $name
     dict set ::cells $name $cell
+    set sx [expr {$flip ? -1 : 1}]
     set f [open $cell.mag]
     set text [read $f]
     close $f
     foreach line [split $text \n] {
         if {[regexp {^rlabel \S+ (\S+) (\S+) (\S+) (\S+) \S+ (\S+)$} $line -> a b c d port]} {
-            dict set ::ports $name $port [list [expr {$x + ($a + $c) / 2.0 / $::scale}] [expr {$y + ($b + $d) / 2.0 / $::scale}]]
+            dict set ::ports $name $port [list [expr {$x + $sx * ($a + $c) / 2.0 / $::scale}] [expr {$y + ($b + $d) / 2.0 / $::scale}]]
         }
     }
 }
@@ -86,24 +91,24 @@ proc isolated {name nets} {
     close $f
 }
 
-# rppd centred at x y, heads widened as in core.tcl
+# rppd across, centred at x y, heads widened as in core.tcl
 proc resistor {name x y} {
     set cell [magic::gencell_makecell sg13g2::rppd w 2 l 385.5 bar 0 vias 0]
     box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell 90 child 0 0 parent ${x}um ${y}um
     identify $name
     foreach s {1 -1} {
-        rect m1 [expr {$x - 0.98}] [expr {$y + $s * 193.03 - 0.18}] [expr {$x + 0.98}] [expr {$y + $s * 193.03 + 0.18}]
+        rect m1 [expr {$x + $s * 193.03 - 0.18}] [expr {$y - 0.98}] [expr {$x + $s * 193.03 + 0.18}] [expr {$y + 0.98}]
     }
-    # own p+ ring up to metal4 for VSS
-    stack [expr {$x - 1.56}] $y 1 4
+    # own p+ ring up to metal5 for VSS
+    stack $x [expr {$y - 1.56}] 1 5
 }
-proc head {x y side} { list $x [expr {$y + ($side eq "top" ? 193.03 : -193.03)}] }
+proc head {x y side} { list [expr {$x + ($side eq "right" ? 193.03 : -193.03)}] $y }
 # dummy: both heads on its own ring
 proc dummy {name x y} {
     resistor $name $x $y
     foreach s {1 -1} {
-        rect m1 [expr {$x - 0.2}] [expr {$y + $s * 193.03}] [expr {$x + 0.2}] [expr {$y + $s * 193.82}]
+        rect m1 [expr {$x + $s * 193.03}] [expr {$y - 0.2}] [expr {$x + $s * 193.82}] [expr {$y + 0.2}]
     }
 }
 
@@ -226,116 +231,135 @@ proc margins {} {
 }
 
 # floorplan
-# the rppd bank along the left side sets the height; the idac across the top with its sinks
-# facing down onto the ystage, the yxmirror beside it, c1 against the ystage's y side with iin
-# at the right edge; the followers' output stages stay 60 um or more right of the bank.
-set W 358
-set H 416
+# the ibuffer (722.6 um long) along the bottom sets the width, the rppd bank across above it. the
+# idac sits top right with its sinks facing down onto the ystage, the yxmirror beside it, c1 against
+# the ystage's y side and iin at the right edge. the followers keep left, their output stages 100 um
+# or more from the bank.
+set W 750
+set H 268
 set port 0
 
-# R1 and R2 between dummies, X1 and X2 ends at opposite ends, VREF at the others
-set bank 208
-dummy rd1 16 $bank
-resistor r1 20 $bank
-dummy rd2 24 $bank
-resistor r2 28 $bank
-dummy rd3 32 $bank
-route VSS 0.6 2 $bank 30.44 $bank
-stack 2 $bank 4 6
-
-place xidac bosvc_idac 180 322
-place xys bosvc_ystage [expr {[px xidac ICY] + 13.97}] 300
+place xib bosvc_ibuffer 375 18 1
+place xidac bosvc_idac 570 174.1
+place xys bosvc_ystage [expr {[px xidac ICY] + 13.97}] 156
 isolated xys {Y IIN VREF VREF}
-place xyx bosvc_yxmirror 154 290
-place xzf1 bosvc_zfollower 100 235
-place xzf2 bosvc_hpfollower 125 150
-mim xcr 36.5 65 291
-mims xc1 57.74 282.0 253
+place xyx bosvc_yxmirror 544 143
+place xzf1 bosvc_zfollower 348 194.6
+place xzf2 bosvc_hpfollower 60 90
+mim xcr 36.5 490 141
+mims xc1 57.74 671.7 103.5
 
-# lanes beside the bank (metal5) and channel tracks under the idac (metal4)
-set lane_x1 36.5
-set lane_vref 37.7
-set lane_x2 38.9
-set lane_mid 205
-set track_ib2 314.2
-set track_ib1 315.4
-set track_bc 316.6
-set track_r 317.8
-set track_x1 319.0
+# R1 and R2 between dummies: X1 and VREF at the right end, X2 and VREF at the left
+set bank 399
+dummy rd1 $bank 52
+resistor r1 $bank 56
+dummy rd2 $bank 60
+resistor r2 $bank 64
+dummy rd3 $bank 68
+route VSS 0.6 $bank 66.44 $bank 2
+stack $bank 2 5 7
 
-# X1: R1's top head, ICX, the mirror's output and the follower's input
-stack {*}[head 20 $bank top] 1 5
-route X1 0.38 20 [expr {$bank + 193.03}] 20 403 $lane_x1 403 $lane_x1 $track_x1 [px xidac ICX] $track_x1 {*}[at xidac ICX]
+# lanes right of the bank (metal5), tracks under the idac (metal4) and above the ibuffer (metal4)
+set lane_x1 596.0
+set lane_vref 597.2
+set lane_ib3 598.4
+set track_ib2 164.2
+set track_ib3 165.4
+set track_ib1 166.6
+set track_bc 167.8
+set track_r 169.0
+set track_x1 170.2
+set track_vref 42.0
+set track_y2 43.2
+set track_x2 44.4
+set low_ib3 45.6
+
+# X1: R1's right head, ICX, the mirror's output and the follower's input
+stack {*}[head $bank 56 right] 1 4
 up xidac ICX 5
 up xyx OUT 5
+up xzf1 IN 5
+route X1 0.38 {*}[head $bank 56 right] $lane_x1 56 $lane_x1 $track_x1 [px xzf1 IN] $track_x1 {*}[at xzf1 IN]
+route X1 0.38 [px xidac ICX] $track_x1 {*}[at xidac ICX]
+stack [px xidac ICX] $track_x1 4 5
 route X1 0.38 {*}[at xyx OUT] [px xyx OUT] $track_x1
 stack [px xyx OUT] $track_x1 4 5
-up xzf1 IN 5
-route X1 0.38 {*}[at xzf1 IN] [px xzf1 IN] $track_x1
-stack [px xzf1 IN] $track_x1 4 5
-name X1 m4 100 $track_x1
+name X1 m4 450 $track_x1
 
-# VREF: a lane from the top edge to R1's bottom head, with R2's top head, XCR and the ystage
-stack {*}[head 28 $bank top] 1 4
-route VREF 0.38 28 [expr {$bank + 193.03}] $lane_vref [expr {$bank + 193.03}]
-stack $lane_vref [expr {$bank + 193.03}] 4 5
-stack {*}[head 20 $bank bot] 1 5
-route VREF 0.38 20 [expr {$bank - 193.03}] 20 13.0 $lane_vref 13.0 $lane_vref [expr {$H - 0.19}]
+# VREF: R1's left head, the left edge, the ibuffer, R2's right head, the ystage and XCR
+stack {*}[head $bank 56 left] 1 4
+stack {*}[head $bank 64 right] 1 4
+up xib VREF 5
 up xys VREF 5
-route VREF 0.38 {*}[at xys VREF] [px xys VREF] 285 $lane_vref 285
-stack $lane_vref 285 4 5
-bottom_plate 44.9 285 [expr {65 - 18.25}]
+route VREF 0.38 {*}[head $bank 56 left] 200.8 56 200.8 $track_vref $lane_vref $track_vref $lane_vref 140 510.5 140
+route VREF 0.38 200.8 56 0.19 56
+route VREF 0.38 [px xib VREF] $track_vref {*}[at xib VREF]
+stack [px xib VREF] $track_vref 4 5
+route VREF 0.38 {*}[head $bank 64 right] $lane_vref 64
+stack $lane_vref 64 4 5
+route VREF 0.38 [px xys VREF] 140 {*}[at xys VREF]
+stack [px xys VREF] 140 4 5
+bottom_plate 510.5 140 [expr {490 + 18.25}]
 
 # Y: ICY down to the ystage, across to c1's top plate, and out to the right edge
 up xidac ICY 5
 up xys Y 5
-route IIN 0.38 {*}[at xidac ICY] {*}[at xys Y] 220.4 [py xys Y]
-top_plate 220.4 [py xys Y] 230
-stack 220.4 [py xys Y] 4 5
-top_plate 343.0 282.5 330
-stack 343.0 282.5 4 5
-route IIN 0.38 343.0 282.5 [expr {$W - 0.19}] 282.5
-name Y2 m5 282.0 253
+route IIN 0.38 {*}[at xidac ICY] {*}[at xys Y] 610.3 [py xys Y]
+stack 610.3 [py xys Y] 4 5
+top_plate 610.3 [py xys Y] 620
+top_plate 733.2 133.0 725
+stack 733.2 133.0 4 5
+route IIN 0.38 733.2 133.0 [expr {$W - 0.19}] 133.0
+
+# Y2: c1's bottom plate to the ibuffer's input
+up xib Y 5
+route Y2 0.38 {*}[at xib Y] [px xib Y] $track_y2 642.2 $track_y2 642.2 45.0
+name Y2 m4 500 $track_y2
 
 # D: the ystage's drain to the mirror's input
 up xys D
 up xyx IN 5
 route D 0.38 {*}[at xys D] [px xyx IN] [py xys D] {*}[at xyx IN]
-name D m4 170 [py xys D]
+name D m4 560 [py xys D]
 
 # R: the replica gate, ICR and XCR's top plate
 up xys R 5
 up xidac ICR 5
-route R 0.38 {*}[at xys R] [px xys R] $track_r 65 $track_r
+route R 0.38 {*}[at xys R] [px xys R] $track_r 490 $track_r
 route R 0.38 [px xidac ICR] $track_r {*}[at xidac ICR]
 stack [px xidac ICR] $track_r 4 5
-stack 65 $track_r 4 5
-top_plate_y 65 $track_r 300
-name R m4 100 $track_r
+stack 490 $track_r 4 5
+top_plate_y 490 $track_r 150
+name R m4 540 $track_r
 
 # BC: the mirror's cascode bias to ICB
 up xyx BC 5
 up xidac ICB 5
 route BC 0.38 {*}[at xyx BC] [px xyx BC] $track_bc [px xidac ICB] $track_bc {*}[at xidac ICB]
-name BC m4 250 $track_bc
+name BC m4 650 $track_bc
 
-# IB1 to the follower
+# X2: R2's left head, the ibuffer's output and the HP follower's input
+stack {*}[head $bank 64 left] 1 4
+up xib X 5
+up xzf2 IN 5
+route X2 0.38 {*}[head $bank 64 left] 202.0 64 202.0 $track_x2
+route X2 0.38 {*}[at xzf2 IN] [px xzf2 IN] $track_x2 [px xib X] $track_x2 {*}[at xib X]
+stack 202.0 $track_x2 4 5
+name X2 m4 300 $track_x2
+
+# bias currents
 up xidac IB1 5
 up xzf1 IB 5
 route IB1 0.38 {*}[at xidac IB1] [px xidac IB1] $track_ib1 [px xzf1 IB] $track_ib1 {*}[at xzf1 IB]
-name IB1 m4 110 $track_ib1
-
-# IB2 down the lane between the followers and c1
+name IB1 m4 450 $track_ib1
 up xidac IB2 5
 up xzf2 IB 5
-route IB2 0.38 {*}[at xidac IB2] [px xidac IB2] $track_ib2 $lane_mid $track_ib2 $lane_mid 210 [px xzf2 IB] 210 {*}[at xzf2 IB]
-name IB2 m4 150 210
-
-# X2: R2's bottom head and the HP follower's input
-stack {*}[head 28 $bank bot] 1 4
-up xzf2 IN 5
-route X2 0.38 {*}[at xzf2 IN] [px xzf2 IN] 130 $lane_x2 130 $lane_x2 [expr {$bank - 193.03}] 28 [expr {$bank - 193.03}]
-name X2 m4 60 130
+route IB2 0.38 {*}[at xidac IB2] [px xidac IB2] $track_ib2 [px xzf2 IB] $track_ib2 {*}[at xzf2 IB]
+name IB2 m4 300 $track_ib2
+up xidac IB3 5
+up xib IB 5
+route IB3 0.38 {*}[at xidac IB3] [px xidac IB3] $track_ib3 $lane_ib3 $track_ib3 $lane_ib3 $low_ib3 [px xib IB] $low_ib3 {*}[at xib IB]
+name IB3 m4 450 $low_ib3
 
 # supplies: VSS ring outside, VDD ring inside, each block tied to the nearest side
 ring 0 4
@@ -344,35 +368,40 @@ up xidac VSS 5
 route VSS 0.6 {*}[at xidac VSS] [px xidac VSS] [expr {$H - 2}]
 stack [px xidac VSS] [expr {$H - 2}] 5 7
 up xidac VDD
-route VDD 0.6 {*}[at xidac VDD] 50 [py xidac VDD] 50 [expr {$H - 8.5}]
-stack 50 [expr {$H - 8.5}] 5 7
-# the ystage's few uA on narrow lines, stepped 5 um off the Y line before going up
+route VDD 0.6 {*}[at xidac VDD] 480 [py xidac VDD] 480 [expr {$H - 8.5}]
+stack 480 [expr {$H - 8.5}] 5 7
+# the ystage's few uA on narrow lines, stepped off the Y line before going up
 up xys VSS
-route VSS 0.38 {*}[at xys VSS] 178.5 [py xys VSS] 178.5 [expr {$H - 2}]
-stack 178.5 [expr {$H - 2}] 5 7
+route VSS 0.38 {*}[at xys VSS] 568.5 [py xys VSS] 568.5 [expr {$H - 2}]
+stack 568.5 [expr {$H - 2}] 5 7
 up xys VDD
-route VDD 0.38 {*}[at xys VDD] 180.0 [py xys VDD] 180.0 [expr {$H - 8.5}]
-stack 180.0 [expr {$H - 8.5}] 5 7
+route VDD 0.38 {*}[at xys VDD] 570.0 [py xys VDD] 570.0 [expr {$H - 8.5}]
+stack 570.0 [expr {$H - 8.5}] 5 7
 up xyx VDD
-route VDD 0.6 {*}[at xyx VDD] 120 [py xyx VDD] 120 [expr {$H - 8.5}]
-stack 120 [expr {$H - 8.5}] 5 7
-up xzf1 VDD
-route VDD 0.6 {*}[at xzf1 VDD] 8.5 [py xzf1 VDD]
-stack 8.5 [py xzf1 VDD] 4 6
-up xzf1 VSS
-route VSS 0.6 {*}[at xzf1 VSS] 2 [py xzf1 VSS]
-stack 2 [py xzf1 VSS] 4 6
-
+route VDD 0.6 {*}[at xyx VDD] 510 [py xyx VDD] 510 [expr {$H - 8.5}]
+stack 510 [expr {$H - 8.5}] 5 7
+up xzf1 VDD 5
+route VDD 0.6 {*}[at xzf1 VDD] [px xzf1 VDD] [expr {$H - 8.5}]
+stack [px xzf1 VDD] [expr {$H - 8.5}] 5 7
+up xzf1 VSS 5
+route VSS 0.6 {*}[at xzf1 VSS] [px xzf1 VSS] [expr {$H - 2}]
+stack [px xzf1 VSS] [expr {$H - 2}] 5 7
 up xzf2 VDD
 route VDD 0.6 {*}[at xzf2 VDD] 8.5 [py xzf2 VDD]
 stack 8.5 [py xzf2 VDD] 4 6
 up xzf2 VSS
 route VSS 0.6 {*}[at xzf2 VSS] 2 [py xzf2 VSS]
 stack 2 [py xzf2 VSS] 4 6
+up xib VDD 5
+route VDD 0.6 {*}[at xib VDD] [px xib VDD] 8.5
+stack [px xib VDD] 8.5 5 7
+up xib VSS
+route VSS 0.6 {*}[at xib VSS] [expr {$W - 2}] [py xib VSS]
+stack [expr {$W - 2}] [py xib VSS] 4 6
 
 # substrate ring under the VSS ring, tied at the sides
 subring 2 2 [expr {$W - 2}] [expr {$H - 2}]
-foreach y {60 140 280 360} {
+foreach y {30 90 170 230} {
     stack 2 $y 1 6
     stack [expr {$W - 2}] $y 1 6
 }
@@ -380,24 +409,24 @@ foreach y {60 140 280 360} {
 # ports in the subcircuit's order
 edge VDD m7 0 [expr {$H - 10.5}] 6.5 [expr {$H - 6.5}]
 edge VSS m7 0 [expr {$H - 4}] 1 $H
-edge VREF m5 [expr {$lane_vref - 0.19}] [expr {$H - 1}] [expr {$lane_vref + 0.19}] $H
+edge VREF m4 0 [expr {56 - 0.19}] 1 [expr {56 + 0.19}]
 foreach net {IREF} {
     up xidac $net 5
     route $net 0.38 {*}[at xidac $net] [px xidac $net] [expr {$H - 0.19}]
     edge $net m5 [expr {[px xidac $net] - 0.19}] [expr {$H - 1}] [expr {[px xidac $net] + 0.19}] $H
 }
-edge IIN m4 [expr {$W - 1}] [expr {282.5 - 0.19}] $W [expr {282.5 + 0.19}]
+edge IIN m4 [expr {$W - 1}] [expr {133.0 - 0.19}] $W [expr {133.0 + 0.19}]
 foreach net {D3 D2 D1 D0} {
     up xidac $net 5
     route $net 0.38 {*}[at xidac $net] [px xidac $net] [expr {$H - 0.19}]
     edge $net m5 [expr {[px xidac $net] - 0.19}] [expr {$H - 1}] [expr {[px xidac $net] + 0.19}] $H
 }
 up xzf1 OUT 5
-route VLP 0.38 {*}[at xzf1 OUT] [px xzf1 OUT] 0.19
-edge VLP m5 [expr {[px xzf1 OUT] - 0.19}] 0 [expr {[px xzf1 OUT] + 0.19}] 1
-up xzf2 OUT 5
-route VHP 0.38 {*}[at xzf2 OUT] [px xzf2 OUT] 0.19
-edge VHP m5 [expr {[px xzf2 OUT] - 0.19}] 0 [expr {[px xzf2 OUT] + 0.19}] 1
+route VLP 0.38 {*}[at xzf1 OUT] [px xzf1 OUT] [expr {$H - 0.19}]
+edge VLP m5 [expr {[px xzf1 OUT] - 0.19}] [expr {$H - 1}] [expr {[px xzf1 OUT] + 0.19}] $H
+up xzf2 OUT
+route VHP 0.38 {*}[at xzf2 OUT] 0.19 [py xzf2 OUT]
+edge VHP m4 0 [expr {[py xzf2 OUT] - 0.19}] 1 [expr {[py xzf2 OUT] + 0.19}]
 
 margins
 set f [open bosvc.isolbox w]
