@@ -822,6 +822,7 @@ head nz rz top
 track nz [head_y rz top]
 plate nz cc top
 finish bosvc_hpfollower {IN OUT IB VDD VSS}
+
 # bosvc_ibuffer, rows from the bottom
 
 # rppd across, centred at x y
