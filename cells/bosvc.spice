@@ -36,7 +36,8 @@ XW1 IIN VSS cparasitic c=30f
 XW2 Y2 VSS cparasitic c=130f
 XW3 X1 VSS cparasitic c=20f
 XW4 X2 VSS cparasitic c=20f
-XW5 D VSS cparasitic c=20f
+* D is routed over a VDD shield, since its capacitance to VSS makes the mirror lag VDD
+XW5 D VDD cparasitic c=20f
 XW6 R VSS cparasitic c=10f
 XW7 BC VSS cparasitic c=10f
 XW8 IB1 VSS cparasitic c=10f

@@ -39,12 +39,13 @@ XRZ g gz VSS rppd w=1u l=153.8u b=0
 * 18 uA in weak inversion gives gm 364 uS at tt (16 uA left Z_Y2 at 118 Ohm in ss_cold), W = 30 um
 * keeps the capacitance from Y into g small, and the body on VSS adds gmb to Y's conductance.
 XMC k g Y VSS sg13_hv_nmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-* cascode, gate at VDD
+* cascode, gate on the filtered supply vf
 * it holds k still, so MC's gate-drain overlap neither loads g nor feeds Y into g (without
 * it MC's gain of about 9 gave a right-half-plane zero near 9 MHz). L = 1 um raises its Vgs, so that
-* with m one mirror Vsg below VDD it sits 0.09-0.11 V above saturation (0.02 V at 0.45 um and
-* 15 uA) and still leaves MC 0.34-0.68 V of Vds over the corners.
-XMCC m VDD k VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* with m one mirror Vsg below VDD it sits above saturation (0.02 V at 0.45 um and 15 uA). With its
+* gate on VDD, k followed the ripple and k's capacitance drew it through the mirror into X2 (VHP
+* -21 dB at 4 MHz); vf is VDD less 0.1-0.2 V and quiet above 0.3 MHz.
+XMCC m vf k VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * Y bias sink, 18 uA
 XMSY ny vbn VSS VSS sg13_hv_nmos w=72u l=16u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
