@@ -24,7 +24,9 @@ XMB RC RC VREF VREF sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMP RC BC VDD VDD sg13_hv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * isolated p-wells
-XI1A Y VDD VSS isolbox w=8.62u l=8.21u
-XI1B Y VDD VSS isolbox w=8.62u l=8.21u
-XI2 VREF VDD VSS isolbox w=8.62u l=8.21u
+* each isolbox is a drawn nBuLay: 12.1 x 14.91 um for each half of M1 with its half of M1C, one
+* either side of M2, and 8.86 x 12.36 um for M2 with MB.
+XI1A Y VDD VSS isolbox w=12.1u l=14.91u
+XI1B Y VDD VSS isolbox w=12.1u l=14.91u
+XI2 VREF VDD VSS isolbox w=8.86u l=12.36u
 .ends bosvc_ystage

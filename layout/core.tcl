@@ -167,15 +167,22 @@ proc gate_high {net name j} {
 }
 
 
-# isolated p-well around a device
+# isolated p-well around devices
 # at m = 1.65 um the nBuLay encloses the device's p+ active by 1.58 um (nmosi.b asks 1.24 um), and
 # its 0.9 um NWell ring (nmosi.d asks 0.62 um) keeps 0.68 um from that active (NW.f1 asks 0.62 um).
-proc isolate {name net} {
+proc isolate {names net} {
     set m 1.65
-    set x0 [expr {[dv $name x] - [dv $name rx] - $m}]
-    set x1 [expr {[dv $name x] + [dv $name rx] + $m}]
-    set y0 [expr {[dv $name y] - [dv $name ry] - $m}]
-    set y1 [expr {[dv $name y] + [dv $name ry] + $m}]
+    set first [lindex $names 0]
+    set x0 [expr {[dv $first x] - [dv $first rx] - $m}]
+    set x1 [expr {[dv $first x] + [dv $first rx] + $m}]
+    set y0 [expr {[dv $first y] - [dv $first ry] - $m}]
+    set y1 [expr {[dv $first y] + [dv $first ry] + $m}]
+    foreach name $names {
+        set x0 [expr {min($x0, [dv $name x] - [dv $name rx] - $m)}]
+        set x1 [expr {max($x1, [dv $name x] + [dv $name rx] + $m)}]
+        set y0 [expr {min($y0, [dv $name y] - [dv $name ry] - $m)}]
+        set y1 [expr {max($y1, [dv $name y] + [dv $name ry] + $m)}]
+    }
     rect dnwell $x0 $y0 $x1 $y1
     rect nwell $x0 $y0 [expr {$x0 + 0.9}] $y1
     rect nwell [expr {$x1 - 0.9}] $y0 $x1 $y1
@@ -194,7 +201,7 @@ proc isolate {name net} {
             rect nsc [expr {$u0 + 0.3}] [expr {$v0 - 0.085}] [expr {$u1 - 0.3}] [expr {$v1 + 0.085}]
         }
     }
-    dict set ::dev $name iso [list $x0 $y0 $x1 $y1]
+    foreach name $names { dict set ::dev $name iso [list $x0 $y0 $x1 $y1] }
     lappend ::iso [format "%s VDD VSS isolbox w=%.3fu l=%.3fu" $net [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
@@ -211,46 +218,6 @@ proc subring {x0 y0 x1 y1} {
     }
 }
 
-# bosvc_ystage, M1 in halves about M2
-begin bosvc_ystage
-device m1a sg13_hv_nmos 3.3 1 3 -12.0 0
-isolate m1a Y
-gate_strap m1a 2 3
-gate R m1a 2
-gate Y m1a 1
-sd Y m1a 0 1 3
-sd D m1a 2
-body Y m1a -12.0 bot
-stub VDD -15.3 [expr {[lindex [dv m1a iso] 1] + 0.45}]
-device m2 sg13_hv_nmos 3.3 1 3 0 0
-isolate m2 VREF
-gate_strap m2 2 3
-gate R m2 2
-gate VREF m2 1
-sd VREF m2 0 1
-sd R m2 2 3
-body VREF m2 0 bot
-stub VDD -3.3 [expr {[lindex [dv m2 iso] 1] + 0.45}]
-device m1b sg13_hv_nmos 3.3 1 3 12.0 0
-isolate m1b Y
-gate_strap m1b 1 2
-gate R m1b 2
-gate Y m1b 3
-sd Y m1b 0 2 3
-sd D m1b 1
-body Y m1b 12.0 bot
-stub VDD 15.3 [expr {[lindex [dv m1b iso] 1] + 0.45}]
-subring -17.5 -8.0 17.5 7.2
-via1 -16.5 -8.0
-stub VSS -16.5 -8.0
-track R 5.0
-track D 5.7
-track Y -5.0
-track VREF -5.7
-track VDD -6.4
-track VSS -7.1
-finish bosvc_ystage {Y D R VREF VDD VSS}
-
 # dummy gate j tied to stripe i
 proc tie {name j i} {
     set x [sx $name $i]
@@ -260,6 +227,70 @@ proc tie {name j i} {
     rect m2 [expr {min($x, $g) - 0.1}] [expr {$y - 0.1}] [expr {max($x, $g) + 0.1}] [expr {$y + 0.1}]
     rect m2 [expr {$x - 0.1}] [stripe_top $name] [expr {$x + 0.1}] $y
 }
+
+# bosvc_ystage, M1 in halves about M2
+# each half of M1 shares its p-well with a half of the cascode M1C on its outer side, and MB sits
+# above M2 in M2's p-well. rows start at y = 0, the bottom of the guard rings.
+begin bosvc_ystage
+foreach {s m1 m1c k j jc dm sy} {-1 m1a m1ca 2 1 1 2 {0 1 3} 1 m1b m1cb 1 3 2 1 {0 2 3}} {
+    device $m1 sg13_hv_nmos 3.3 1 3 [expr {$s * 12.2}] 2.525
+    device $m1c sg13_hv_nmos 10 0.5 2 [expr {$s * 16.87}] 5.875
+    isolate [list $m1c $m1] Y
+    gate_strap $m1 $k [expr {$k + 1}]
+    gate R $m1 2
+    gate Y $m1 $j
+    sd Y $m1 {*}$sy
+    sd dm $m1 $dm
+    body Y $m1 [dv $m1 x] bot
+    gate_strap $m1c 1 2
+    gate_high RC $m1c $jc
+    sd dm $m1c 0 2
+    sd D $m1c 1
+    # the two rings joined, both on Y
+    set a [expr {[dv $m1c x] - $s * [dv $m1c rx]}]
+    set b [expr {[dv $m1 x] + $s * [dv $m1 rx]}]
+    rect m1 [expr {min($a, $b) - 0.1}] 1.0 [expr {max($a, $b) + 0.1}] 1.4
+    stub VDD [expr {$s * 18.9}] [expr {[lindex [dv $m1 iso] 1] + 0.45}]
+}
+device m2 sg13_hv_nmos 3.3 1 3 0 2.525
+device mb sg13_hv_nmos 2 4 1 0 7.325
+isolate {m2 mb} VREF
+# R rises from stripe 2 and gate 3, between MB's gate and drain
+gate_strap m2 2 3
+gate R m2 3
+tie m2 3 3
+gate VREF m2 1
+sd VREF m2 0 1
+sd R m2 2
+body VREF m2 0 bot
+gate RC mb 1
+sd RC mb 1
+# mb's source on its ring, and its ring on m2's
+rect m1 [expr {[sx mb 0] - 0.1}] [expr {[ring_top m2] - 0.08}] [expr {[sx mb 0] + 0.1}] [expr {[stripe_bot mb] + 0.1}]
+stub VDD -3.4 [expr {[lindex [dv m2 iso] 1] + 0.45}]
+
+# cascode bias pmos in its own n-well
+# flattened, since as a subcell without substrate it made ext2spice write the substrate as VREF
+device mp sg13_hv_pmos 2 3 1 25.5 10.835
+flatten -doinplace mp
+gate BC mp 1
+sd RC mp 1
+sd VDD mp 0
+body VDD mp [dv mp x] bot
+
+subring -21.2 -6.9 29.7 15.8
+via1 -20.5 -6.9
+stub VSS -20.5 -6.9
+track RC 14.2
+track R 14.9
+track BC 14.9
+track Y -2.5
+track dm -3.2
+track D -3.9
+track VREF -4.6
+track VDD -5.3
+track VSS -6.0
+finish bosvc_ystage {Y D R VREF BC VDD VSS}
 
 # common-centroid pair in 4k + 2 fingers
 # drains run A BB AA .. BB A between shared sources, with a dummy on A at each end. a diode mirror
@@ -631,6 +662,15 @@ track IREF 71.5
 stub VSS -134 80.6
 stub VSS 134 80.6
 track VSS 80.6 0.6
+
+# stack bypass over the dac and bias rows
+# the Metal5 plate drops onto both VDD tracks beneath it, and SUM2 comes up beside its riser at
+# x = 0, clear of the ICY and ICX tracks below the plate.
+mim cb 57.75 57.75 32.695 44.475
+plate SUM2 cb top
+foreach y {35.65 55.2} {
+    foreach x {8.0 20.0 32.0 44.0 56.0} { via34 $x $y }
+}
 finish bosvc_idac {IREF D3 D2 D1 D0 ICY ICX ICR ICB IB1 IB2 IB3 VDD VSS}
 
 # bosvc_zfollower, rows from the bottom
