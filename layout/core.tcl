@@ -822,26 +822,7 @@ head nz rz top
 track nz [head_y rz top]
 plate nz cc top
 finish bosvc_hpfollower {IN OUT IB VDD VSS}
-# bosvc_ibuffer, rows from the bottom
-
-# rppd across, centred at x y
-proc resistor_across {name w l x y} {
-    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 vias 0]
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell 90 child 0 0 parent ${x}um ${y}um
-    identify $name
-    dict set ::dev $name [dict create type rppd x $x y $y w $w l $l \
-        rx [expr {$l / 2.0 + 1.07}] ry [expr {$w / 2.0 + 0.64}]]
-    foreach side {left right} {
-        set h [head_x $name $side]
-        rect m1 [expr {$h - 0.18}] [expr {$y - $w / 2.0 + 0.02}] [expr {$h + 0.18}] [expr {$y + $w / 2.0 - 0.02}]
-    }
-}
-proc head_x {name side} { expr {[dv $name x] + ($side eq "right" ? 1 : -1) * ([dv $name l] / 2.0 + 0.28)} }
-proc head_across {net name side} {
-    via1 [head_x $name $side] [dv $name y]
-    stub $net [head_x $name $side] [dv $name y]
-}
+# bosvc_ibuffer, a sink block below a band of the other devices
 
 # metal1 ties for short gates, where a via beside a stripe breaks the metal2 space
 # a diode's stripe to its gate strap, a dummy's gate to the ring's top, an end stripe to the ring's side
@@ -859,57 +840,122 @@ proc ring_stripe {name i} {
     rect m1 [expr {min($x, $e)}] [expr {[dv $name yc] - 0.15}] [expr {max($x, $e)}] [expr {[dv $name yc] + 0.15}]
 }
 
+# bars in series, joined at alternate ends from the bottom, so that the first bar's top is free
+proc chain_from_bottom {name} {
+    for {set k 0} {$k < [dv $name nx] - 1} {incr k} {
+        set h [head_y $name [expr {$k % 2 ? "top" : "bot"}]]
+        rect m1 [expr {[bar_x $name $k] - [dv $name w] / 2.0 + 0.02}] [expr {$h - 0.18}] \
+            [expr {[bar_x $name [expr {$k + 1}]] + [dv $name w] / 2.0 - 0.02}] [expr {$h + 0.18}]
+    }
+}
+
+# top plate out on topmetal1 to a metal5 island right of the cap, at the height of its track
+proc plate_right {net name} {
+    lassign [dict get $::tracks $net] x0 x1 y
+    set e [expr {[dv $name x] + [dv $name w] / 2.0 + 0.6}]
+    set c [expr {$e + 1.82}]
+    set x [expr {$c + 0.4}]
+    rect m5 [expr {$c - 0.82}] [expr {$y - 0.82}] [expr {$c + 0.82}] [expr {$y + 0.82}]
+    rect m6 [expr {$e - 1.8}] [expr {$y - 0.82}] [expr {$c + 0.3}] [expr {$y + 0.82}]
+    rect via5 [expr {$c - 0.72}] [expr {$y - 0.31}] [expr {$c - 0.1}] [expr {$y + 0.31}]
+    rect m3 [expr {min($x0, $x)}] [expr {$y - 0.19}] [expr {max($x1, $x)}] [expr {$y + 0.19}]
+    via34 $x $y
+}
+
 begin bosvc_ibuffer
 set p 16.38
 
-# sink row at L = 16 um, in three pieces
-# two-finger slots about each drain, at 2p j; the y and x sinks share centroid and second moment,
-# the diode sits at the centre and the tail beside it.
-set yslots {-10 -9 -5 -2 2 3 5 6 10}
-device sinkl sg13_hv_nmos 4 16 20 [expr {-12 * $p}] 0
-device sinkc sg13_hv_nmos 4 16 3 0 0
-device sinkr sg13_hv_nmos 4 16 20 [expr {12 * $p}] 0
-for {set i 1} {$i <= 9} {incr i} {
-    sd [expr {$i - 11 in $yslots ? "ny" : "nx"}] sinkl [expr {2 * $i}]
-    sd [expr {$i + 1 in $yslots ? "ny" : "nx"}] sinkr [expr {2 * $i}]
-    sd VSS sinkl [expr {2 * $i + 1}]
-    sd VSS sinkr [expr {2 * $i - 1}]
+# sink block at L = 16 um, seven rows
+# two-finger slots about each drain, three a row; rows of x, y, y, centre, x, x, y sinks from the
+# top give the y and x sinks the same centroid and second moments. the centre row holds the diode
+# MN0 at the centre and the tail's three fingers beside it, each row a dummy at each end.
+# each row has its own tracks at stripe height, risers on the left join them.
+set riser {VSS -66.8 vbn -67.55 tl -68.3 ny -69.05 nx -69.8}
+set band {vbn 3.6 tl 4.3 ny 5.0 nx 5.7 VSS 6.4}
+proc row_tracks {name nets} {
+    set yc [dv $name yc]
+    foreach {net dy} [list [lindex $nets 0] 1.3 [lindex $nets 1] 0.4 VSS -0.6] {
+        stub $net [dict get $::riser $net] [dict get $::band $net]
+        track $net [expr {$yc + $dy}]
+        dict set ::rows $name $net [expr {$yc + $dy}]
+    }
 }
-sd VSS sinkl 0 1
-sd tl sinkl 20
-tie sinkl 1 0
-gate_strap sinkl 2 20
-gate vbn sinkl 20
-sd tl sinkc 0
-sd VSS sinkc 1
-sd vbn sinkc 2 3
-gate_strap sinkc 1 3
-gate vbn sinkc 3
-sd tl sinkr 0
-sd VSS sinkr 19 20
-tie sinkr 20 20
-gate_strap sinkr 1 19
-gate vbn sinkr 1
-foreach {name i} {sinkl 2 sinkc 0 sinkr 2} {
-    body VSS $name [sx $name $i] bot
+set ::rows {}
+set k 0
+foreach drain {nx ny ny {} nx nx ny} {
+    set y [expr {-8.2 * $k}]
+    if {$drain ne ""} {
+        set name sink$k
+        device $name sg13_hv_nmos 4 16 8 0 $y
+        sd VSS $name 0 1 3 5 7 8
+        sd $drain $name 2 4 6
+        tie $name 1 0
+        tie $name 8 8
+        gate_strap $name 2 7
+        gate vbn $name 4
+        body VSS $name [sx $name 1] bot
+        row_tracks $name [list vbn $drain]
+    } else {
+        device tailleft sg13_hv_nmos 4 16 2 [expr {-3 * $p}] $y
+        sd VSS tailleft 0 1
+        sd tl tailleft 2
+        tie tailleft 1 0
+        gate vbn tailleft 2
+        device centre sg13_hv_nmos 4 16 3 0 $y
+        sd tl centre 0
+        sd VSS centre 1
+        sd vbn centre 2 3
+        gate_strap centre 1 3
+        gate vbn centre 2
+        device tailright sg13_hv_nmos 4 16 2 [expr {3 * $p}] $y
+        sd tl tailright 0
+        sd VSS tailright 1 2
+        tie tailright 2 2
+        gate vbn tailright 1
+        foreach name {tailleft centre tailright} {
+            body VSS $name [sx $name 1] bot
+        }
+        row_tracks centre {vbn tl}
+    }
+    incr k
 }
-track VSS -4.2 1.2
 
-# compensation, resistor across with the cap above its left end
-resistor_across rz 1 153.8 -159.95 8.52
-mim cc 8.33 8.33 -227.5 16.1
-stub VSS -239.5 6.4
-track VSS 13.6
-plate VSS cc bot
-body VSS rz -159.95 bot
-head_across gz rz left
-track gz 17.6
+# filter cap over the sink block, two squares
+# the kit allows 5625 um2 a mim (MIM.g), so the 10 pF is two 57.74 um squares; the bottom plates
+# join on metal5 in the gap and tie to the rows' vss tracks there.
+set w 57.74
+set yf -23.37
+mim xcfa $w $w [expr {-($w + 1.24) / 2}] $yf
+mim xcfb $w $w [expr {($w + 1.24) / 2}] $yf
+rect m5 -0.3 [expr {$yf - $w / 2 - 0.6}] 0.3 [expr {$yf + $w / 2 + 0.6}]
+foreach name {sink0 sink2 centre sink5} {
+    via34 0 [dict get $::rows $name VSS]
+}
+
+# filter resistor right of the sink block, eight 48.125 um bars
+resistor xrf 1 48.125 74.0 -22.33 8
+chain_from_bottom xrf
+head VDD xrf top 7
+stub VDD 88.3 21.4
+track VDD 7.1
+
+# compensation left of the sink block, five 30.76 um bars above the cap
+resistor rz 1 30.76 -78.04 -10.45 5
+chain_from_bottom rz
+mim cc 8.33 8.33 -78.04 -33.0
+head gz rz bot 4
+track gz -31.0
 plate gz cc top
+body VSS rz -81.0 bot
+stub VSS [dict get $riser VSS] [dict get $::rows sink4 VSS]
+track VSS -35.0
+plate VSS cc bot
 
 # band tracks cross the devices at stripe height, with the via on the stripe itself
 
-# pmos load in common centroid, AABBBBAA between dummies on vdd
-# its short gates take metal1 ties: the diode's stripes to the strap, the dummies to the ring.
+# pmos load in common centroid, AABBBBAA between dummies on vf
+# its n-well is on vf alone, with the ring tied to the end stripes. its short gates take metal1
+# ties: the diode's stripes to the strap, the dummies to the ring.
 device load sg13_hv_pmos 0.75 0.4 10 -74.42 13.895
 gate_strap load 2 9
 strap_stripe load 2
@@ -918,7 +964,7 @@ ring_gate load 1
 ring_gate load 10
 ring_stripe load 0
 ring_stripe load 10
-sd VDD load 0 1 3 5 7 9 10
+sd vf load 0 1 3 5 7 9 10
 sd d2 load 2 8
 sd g load 4 6
 
@@ -1007,8 +1053,9 @@ sd s1 mp 2 8
 sd s2 mp 4 6
 body VDD mp [gx mp 3] top
 
-# bias from ib, 1 uA fingers
-device bias sg13_hv_pmos 4 8 8 123.06 10.495
+# bias from ib, 1 uA fingers, above the cascode row
+# its n-well joins that of the mirror cascodes.
+device bias sg13_hv_pmos 4 8 8 1.2 17.3
 tie bias 1 0
 gate_strap bias 2 8
 gate IB bias 5
@@ -1017,10 +1064,15 @@ sd VDD bias 2 4 6
 sd IB bias 3 5 7 8
 body VDD bias [gx bias 3] top
 
-# tracks below the band, sink and cascode rows tied at the row ends
-sd VSS sinkl 0
-sd VSS sinkr 20
-stub VSS -239.5 13.6
+# tracks below the band, the sink block's risers at the left
+foreach net {vbn tl ny nx VSS} {
+    stub $net [dict get $riser $net] [dict get $::rows centre [expr {$net in {ny nx} ? "VSS" : $net}]]
+}
+body VSS xrf 74.0 top
+head vf xrf top 0
+track vf 2.9
+plate vf xcfa top
+plate_right vf xcfb
 track vbn 3.6
 track tl 4.3
 track ny 5.0
@@ -1029,7 +1081,8 @@ track VSS 6.4
 
 # tracks in the band
 # y keeps 1.3 um or more from the signal tracks beside it.
-head_across g rz right
+head g rz top 0
+stub VDD 88.3 7.1
 track k 9.0
 track X 9.7
 track Y 11.1
