@@ -87,7 +87,8 @@ The top level is ``bosvc VDD VSS VREF IREF IIN D3 D2 D1 D0 VLP VHP``.
      - in
      - Mid-rail reference and signal ground from the host's buffer. The pin carries
        Icon/4 - I_in, which is the replica current out of the IP less the signal current of R1
-       and R2 into it, so the buffer must sink up to 12 uA and source up to 5 uA.
+       and R2 into it, so the buffer must sink up to 12 uA and source up to 5 uA. Its ripple is
+       rated (see Rated operating conditions and Supply ripple).
    * - IREF
      - in
      - PTAT reference current, pushed into the pin. It ends in a cascoded NMOS diode at about
@@ -132,6 +133,10 @@ Rated operating conditions
    * - VREF
      - VDD/2, output impedance at most 100 Ohm
      - over the signal band (the benches' value)
+   * - VREF ripple
+     - at most 5 mV (peak) from 0.5 to 4 MHz
+     - as from a host reference buffer; a passive filter cannot serve, since VREF returns the
+       signal current (rows function_vref and function_vref_lp)
    * - IREF
      - 5 uA x T/300.15 K into the pin (5 uA at 27 C)
      - PTAT
@@ -143,11 +148,11 @@ Rated operating conditions
      - at least 5 MOhm, returned to VREF
      - it takes a share r_Y/R_src of the signal at code 1 (row corner_ratio_src, lp_zt)
    * - Input amplitude
-     - per code, see Input amplitude per code
-     - at most 1 % LP THD at 100 kHz (row thd_code4)
-   * - Supply rejection at 2 MHz
-     - -37.1 dB (VLP), -35.3 dB (VHP) at worst, code 4
-     - bench psr, three corners, release 0.3 sign-off run, extracted core
+     - per code and DC share, see Input amplitude per code
+     - at most 1 % LP THD at 100 kHz (rows thd_code4, thd_dc15, thd_dc4)
+   * - Supply ripple on VDD
+     - 20 mV (peak) at 2 MHz for the function rows; printed at 50 mV
+     - rejection from 0.5 to 4 MHz in Supply ripple
 
 Normal operation
 ----------------
@@ -398,6 +403,46 @@ the rating of the column to its left.
 
 THD grows nearly in proportion to the amplitude and to the frequency below the corner. The model
 gives THD against code, amplitude and frequency (see Model and its figure).
+
+The sensed current carries its average, and M1 then carries Icon - I_dc, so I/I_M1 and f/f_c both
+grow with the DC share x = I_dc/Icon. The amplitude is rated again at the worst end of the rated
+share (-0.05 to +0.4), at about 70 % of the amplitude that gives 1 % at ss_cold and x = +0.4. The
+rows thd_dc15 (2.5 uA at code 15) and thd_dc4 (0.3 uA at code 4) hold two columns at both ends of
+the share at every corner.
+
+.. list-table:: Rated input amplitude at 100 kHz with a DC share of -0.05 to +0.4 (the model's
+   harmonics with the DC share, model bench of the schematic of the release 0.4 ystage, idac and
+   ibuffer with the other blocks extracted, 2026-12-24)
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - Code
+     - 1
+     - 2
+     - 3
+     - 4
+     - 6
+     - 8
+     - 11
+     - 15
+   * - Rated (uA peak-to-peak)
+     - 0.05
+     - 0.1
+     - 0.18
+     - 0.3
+     - 0.5
+     - 0.8
+     - 1.4
+     - 2.5
+   * - For 1 % at ss_cold, x = +0.4 (model)
+     - 0.069
+     - 0.145
+     - 0.255
+     - 0.395
+     - 0.756
+     - 1.22
+     - 2.07
+     - 3.45
 
 Outputs around VREF
 ~~~~~~~~~~~~~~~~~~~

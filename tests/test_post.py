@@ -79,6 +79,14 @@ def test_core_lp_corner_and_missing_file(tmp_path, monkeypatch, capsys):
     assert post.core_lp()["f_top_mhz"] == pytest.approx(1.25, rel=2e-3)
 
 
+def test_top_lp_corner_and_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["top_lp"]) == 1
+    assert "top_lp.txt" in capsys.readouterr().err
+    write(tmp_path, "top_lp.txt", "frequency", F, zlp=-5e4 / (1 + 1j * F / 0.9e6))
+    assert post.top_lp()["f_top_mhz"] == pytest.approx(0.9, rel=2e-3)
+
+
 def test_missing_file_fails_the_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write(tmp_path, "lp_ac_15.txt", "frequency", F, zlp=-5e4 / (1 + 1j * F / 1.1e6))

@@ -1,0 +1,91 @@
+# bosvc: current-input LP/HP filter IP (IHP SG13G2, sg13_hv)
+
+bosvc is a current-input first-order filter for buck-converter power-management chips. It takes the
+sensed inductor current into IIN and returns two voltages around the mid-rail reference VREF: VLP, a
+low-pass voltage for average-current telemetry, and VHP, a high-pass voltage for the ripple. Four
+static code pins set the corner from about 0.18 MHz (code 1) to 1.2 MHz (code 15). It runs from one
+supply of 3.0 to 3.6 V over -40 to 125 C, at transistor level on the kit's sg13_hv devices, and is
+delivered as one hard macro.
+
+The circuit is the LP/HP filter of "Electronically tunable first order filters based on controllable
+second-generation voltage conveyors" (Figure 3): two controllable second-generation voltage
+conveyors, R1 = R2 = 50 kOhm of rppd and C1 = 20 pF of cap_cmim. What sets it apart is the Y port, a
+common-gate NMOS whose r_Y = 1/g_Y is tuned by a control current, with a replica biased from the same
+current so that Y sits on VREF, each in an isolated p-well with its body on its own source.
+
+    V_LP = VREF - R1 I_in / (1 + s C_t (r_Y + Z_Y2))
+    V_HP = VREF - R2 I_in (C1/C_t) s C_t r_Y / (1 + s C_t (r_Y + Z_Y2))     (I_in > 0 into IIN)
+
+## Block diagram
+
+    IREF --> [bosvc_idac: Icon = code x IREF/5, code 0 -> 1] --ICY, ICX, ICR, ICB; IB1..IB3 (PTAT)
+    D3..D0 ------^
+    IIN --+--> [bosvc_ystage: M1 common gate + drain cascode, M2 replica 1/4] --D--> [bosvc_yxmirror] --X1--+-- R1 -- VREF
+          |                                                                                        +--> [bosvc_zfollower] --> VLP
+          C1 20 pF
+          |
+          Y2 --> [bosvc_ibuffer: regulated common gate + unity mirror] --X2--+-- R2 -- VREF
+                                                                              +--> [bosvc_hpfollower] --> VHP
+
+One leaf block a file in `cells/`, and the top `cells/bosvc.spice` with R1, R2, C1 and the replica
+gate's capacitor XCR. Every block is drawn in `layout/core.tcl`, and `layout/top.tcl` places them
+with the passives as the macro.
+
+## Results
+
+The worst figure of each binding row and of the main own rows over the three locked corners (tt:
+3.3 V, 27 C; ss_cold: ss, 3.0 V, -40 C; ff_hot: ff, 3.6 V, 125 C), or over 40 fixed-seed mismatch
+samples at tt where the row asks for them. The datasheet's results table gives every row.
+
+<!-- results: begin -->
+<!-- results: end -->
+
+## Documents
+- `doc/datasheet.rst`: the design, ports, rated conditions, every row's result with its run and
+  source, the model against the transistors, the drawn blocks and macro, and the port note.
+- `doc/design_review.rst`: the reviews' findings, each with its fix and the test or run that covers it.
+- `doc/design-notes.md`: each design failure met, with its cause and fix.
+
+## Sign-off
+`signoff` is the project's sign-off command, and only SIGNOFF PASS is signed off. CI runs
+`signoff run` whole on each configuration in `signoff/`: `bosvc.toml` (kind models: every row of the
+specification and the project's own, on the whole filter with the drawn blocks extracted, and the
+model) and `bosvc_core.toml` (kind analog: drc, lvs and pex of every drawn cell and the macro, the
+macro's LEF, and the core's own corner row). The last line of each is its verdict. SIGNOFF OPEN means
+that all that failed stands in `signoff/pending`, which CI prints, each item with its reason.
+
+## Tools the project needs
+- `signoff`, the sign-off command above.
+- ngspice (45 here), Magic and netgen, KLayout's Python module in `$PYTHON_EXE`, the IHP SG13G2 kit
+  under `$PDK_ROOT` (`/opt/pdk`), Python 3 with the packages of `requirements.txt`, GNU make.
+
+## Commands
+- `make demo`: installs the Python packages, draws the blocks and runs the main job, the buck bench
+  at tt, writing `doc/buck_tt.png`.
+- `make check`: installs the Python packages and passes the tests: pytest, the blocks and the macro
+  built from their scripts with the netgen stand-ins for the two cells whose lvs signoff refuses,
+  then `signoff run` whole on each configuration. This is the project's test command; `.ci/run`
+  installs what it needs and calls it.
+- While designing: `make sim BENCH=lp_ac CORNER=tt`.
+- Outside CI, with their results recorded in the datasheet: `make datasheet` (the model across code,
+  temperature, amplitude and frequency beside transistor points, and the datasheet's PNGs),
+  `make sweep` (the corner at every code), `make crossings` (every row's bench at five more
+  corners), `make r8` (overload and code change), `make transfer`, `make buck` and `make png`.
+
+## Layout of the repository
+- `cells/`: one leaf block a file (`bosvc_ystage`, `bosvc_yxmirror`, `bosvc_zfollower`,
+  `bosvc_ibuffer`, `bosvc_hpfollower`, `bosvc_idac`) and the top `bosvc.spice`.
+- `layout/`: `core.tcl` (the Magic script that draws the blocks), `top.tcl` (the macro and its LEF),
+  `extract.tcl` (the extracted netlists of bosvc_ystage and of the macro, with their isolated
+  p-wells), `extblock.py` (EXTBlock over the rppd), `png.py` and `netcap.py` (reports).
+- `benches/`: plain ngspice decks, one a bench, the shared bench sources (`sources.inc`, made of
+  `host.inc`, `ip.inc` and `codepins.inc`; `iref.inc` inside the host), and `model/`, the model's
+  block runs.
+- `bosvc/`: Python: `model.py` (the model and its command bench), `measure.py` (corner, loop gain
+  and phase margin, THD, Fourier gain, offset, settling), `ideal.py`, `post.py` (the benches'
+  figures), `sweep.py`, `plots.py`, `sheet.py` (the datasheet's curves), `results.py` (the
+  datasheet's results table and the summary above).
+- `tests/`: pytest cases (`tests/cases/` inputs written here), `tests/faults/` planted bugs.
+- `signoff/`: `bosvc.limits.toml` and `bosvc_core.limits.toml` (equal copies of the locked limits),
+  `bosvc.toml`, `bosvc_core.toml`, `pending`, `crossings/`.
+- `doc/`: the datasheet, the review table, the design notes and the PNGs.
