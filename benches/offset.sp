@@ -11,7 +11,8 @@ tran 50n 30u
 let elp = v(vlp) - v(vref)
 * the LP follower's share, VLP - X1 in place
 let ex1 = v(xdut.x1) - v(vref)
+let ehp = v(vhp) - v(vref)
 let r1 = 0.1 / abs(i(vtw1))
-wrdata offset.txt elp ex1 r1
+wrdata offset.txt elp ex1 ehp r1
 .endc
 .end

@@ -55,7 +55,11 @@ def _offset(name: str) -> dict:
 
 
 def offset() -> dict:
-    return _offset("offset.txt")
+    """The input-referred offset, and each output's DC offset from VREF (mV)."""
+    d = _data("offset.txt")
+    t1 = d["time"][-1]
+    outputs = {f"{name}_vos_mv": window_mean(d["time"], d[f"e{name}"], t1 - 10e-6, t1) * 1e3 for name in ("lp", "hp")}
+    return _offset("offset.txt") | outputs
 
 
 def shunt() -> dict:

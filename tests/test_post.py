@@ -274,3 +274,22 @@ def test_psr_band_missing_frequency_fails_the_bench(tmp_path, monkeypatch, capsy
     write(tmp_path, "psr_band_15.txt", "frequency", f, zlp=z, zhp=z, zx1=z, zx2=z)
     assert post.main(["psr_band"]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_offset_figures_and_output_offsets(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    t = np.linspace(0, 30e-6, 3001)
+    write(tmp_path, "offset.txt", "time", t, elp=-5e-3 * np.ones_like(t), ex1=-3e-3 * np.ones_like(t),
+          ehp=2e-3 * np.ones_like(t), r1=50e3 * np.ones_like(t))
+    figures = post.offset()
+    assert figures["ios_ua"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["zf1_vos_mv"] == pytest.approx(-2.0, rel=1e-6)
+    assert figures["lp_vos_mv"] == pytest.approx(-5.0, rel=1e-6)
+    assert figures["hp_vos_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_offset_without_vhp_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    t = np.linspace(0, 30e-6, 3001)
+    write(tmp_path, "offset.txt", "time", t, elp=np.zeros_like(t), ex1=np.zeros_like(t), r1=50e3 * np.ones_like(t))
+    assert post.main(["offset"]) == 1
