@@ -580,45 +580,36 @@ The bench drives the code pins with 20 ns edges through 1 kOhm.
 Supply ripple
 ~~~~~~~~~~~~~
 
-A buck's ripple on VDD reaches the X nodes through bias currents that move with VDD at 2 MHz. The
-followers themselves reject -64 to -68 dB (block bench, schematic). The largest path was ICR: the
-PMOS stack's gate in the idac does not follow VDD at 2 MHz, and ICR passed its ripple to M1's gate at
-once, while ICY and ICX passed it only after the pole of their own gate. A 2.0 pF capacitor from the
-replica's gate R to VREF (XCR in the top level) gives R a pole next to that one, so that the three
-ripples arrive with the same lag and the replica cancels them. The remaining paths (M1's drain
-conductance against the mirror's input, which follows VDD; Y2 through C1; the isolated p-well's
-ring on VDD into Y) partly cancel one another, so a change to one of those blocks moves the
-rejection again. The table gives the rejection of 50 mV (peak) at 2 MHz on the VDD pin alone, with
-no input at code 4. With the same ripple at four phases the buck function keeps its HP gain at the
-ripple fundamental within 0.924 to 0.965 (row function_ripple50, limit 0.7 to 1.05). At codes 1, 8
-and 15 the worst corner (ss_cold) reads -35.0 / -38.5, -37.4 / -33.7 and -33.2 / -30.5 dB (VLP /
-VHP), and the five crossings -35.9 dB at worst (signoff sim psr, 2026-12-24, extracted core).
+A buck's ripple on VDD reaches the X nodes as currents, and each uA per volt of ripple puts -26 dB on
+an output over 50 kOhm. Four paths were found and each is mended in its block (design notes, supply
+rejection over 0.5-4 MHz). M1's drain sits on the mirror's diode, which follows VDD, so a drain
+cascode (M1C, gate from a VREF-referred bias) keeps that ripple off Y. The ibuffer's regulation
+amplifier has its load, and its common-gate device's cascode gate, on a supply filtered by 50 kOhm
+and 10 pF, so no ripple current enters its gate node g or its mirror input. A 5 pF capacitor from
+the idac's PMOS stack node SUM2 to VDD carries the charging current of the dac's drains, which had
+reached every control current. The isolated p-wells' NWell rings sit on VREF, so their junction does
+not couple VDD into Y. D, the mirror's input, is routed over a VDD-tied shield. The followers
+themselves reject -64 to -68 dB.
 
-.. list-table:: Output ripple over VDD ripple at 2 MHz, code 4 (bench psr, release 0.3 sign-off
-   run, extracted core)
-   :header-rows: 1
-   :widths: 20 16 16 16 16
+The rows rejection_lp and rejection_hp hold each output's rejection at 0.5, 1, 2 and 4 MHz, codes 4
+and 15, with no input and a clean VREF, at most -25 dB at every corner. The stretch rows
+supply_rejection_lp and _hp print the same figures against -30 dB. The worst figures are in the
+results table. With the buck's current, 20 mV (peak) of ripple at 2 MHz at four phases keeps hp_gain
+within the function limits (rows function_ripple and function_ripple_lp), and 50 mV is printed by
+function_ripple50.
 
-   * - Corner
-     - VLP
-     - VHP
-     - X1
-     - X2
-   * - tt
-     - -37.4 dB
-     - -38.5 dB
-     - -37.0 dB
-     - -38.7 dB
-   * - ss_cold
-     - -37.1 dB
-     - -35.3 dB
-     - -36.4 dB
-     - -35.3 dB
-   * - ff_hot
-     - -38.1 dB
-     - -42.7 dB
-     - -37.9 dB
-     - -42.9 dB
+VREF is the outputs' reference and the signal ground. Its ripple appears on VLP - VREF and
+VHP - VREF partly through the X nodes' lag behind R1 and R2 and the followers', and mostly through
+C1. Y2 follows VREF through the ibuffer's loop and Y through the replica and M1, and their
+capacitance to VSS draws that ripple through C1 into X2. An output reference that lags as the outputs
+do would not cancel the larger part, so VREF's ripple is rated at most 5 mV (peak) from 0.5 to 4 MHz.
+The rows function_vref and function_vref_lp run the buck's function with 20 mV on VDD and the rated
+5 mV on VREF at four phases; function_vref50 prints the 50 mV case. Bench psr_band also prints
+VREF's share on each output at each frequency. It grows with frequency: at 2 MHz it is -6 to -9 dB
+on VHP and -9 to -17 dB on VLP, and at 4 MHz -1 to -4 dB on VLP and up to +3 dB on VHP at code 15, so
+at the rating up to about 7 mV of VREF's 4 MHz ripple stands on VHP - VREF (signoff sim psr_band,
+three corners, the release 0.4 circuit with the changed ystage, idac and ibuffer on their schematic,
+2026-12-24).
 
 Logic
 -----
