@@ -453,3 +453,9 @@ the extracted core).
   code 15 0.94 % at 3 uApp and 0.78 % at 2.5 uApp; code 4 0.93 % at 0.35 uApp and 0.80 % at
   0.3 uApp. The rows take 2.5 and 0.3 uApp. The model's harmonics now take the DC share, and the
   datasheet's table of ratings gives both.
+- **Start-up stopped with the rings on VREF.** With the isolated p-wells' NWell rings on VREF the
+  start-up bench (supply ramp from 0 in 20 us) stopped at 3.7 us at tt, timestep too small at VREF's
+  source: in the ramp Y runs above VREF and forward-biases the isolbox junction. With the rings on
+  VDD it ran, but VHP's rejection was -15 dB (the junction couples VDD into Y), and with the rings on
+  R it stopped at once. Fix: the start-up deck alone carries 1 TOhm from every node to ground
+  (ngspice rshunt); the outputs settle in 20.0 us at the three corners.
