@@ -230,156 +230,204 @@ proc margins {} {
     puts [format "margin bosvc wide lines: %.2f um beside a metal4 or metal5 line wider than 0.39 um (rule 0.24 um)" $space]
 }
 
+# a port's place in its block, before placing
+proc local {cell port} {
+    set f [open $cell.mag]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[regexp {^rlabel \S+ (\S+) (\S+) (\S+) (\S+) \S+ (\S+)$} $line -> a b c d p] && $p eq $port} {
+            return [list [expr {($a + $c) / 2.0 / $::scale}] [expr {($b + $d) / 2.0 / $::scale}]]
+        }
+    }
+    error "no port $port in $cell"
+}
+
+# a block's extent as core.tcl drew it
+proc extent {cell} {
+    load $cell
+    select top cell
+    set b [box values]
+    load bosvc
+    return $b
+}
+
+# straight wire on one layer
+proc wire {net layer w x0 y0 x1 y1} {
+    set h [expr {$w / 2.0}]
+    set r [list [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]]
+    rect $layer {*}$r
+    lappend ::lines [list $net $layer $w {*}$r]
+}
+
 # floorplan
-# the ibuffer (722.6 um long) along the bottom sets the width, the rppd bank across above it. the
-# idac sits top right with its sinks facing down onto the ystage, the yxmirror beside it, c1 against
-# the ystage's y side and iin at the right edge. the followers keep left, their output stages 100 um
-# or more from the bank.
-set W 750
-set H 268
+# the rppd bank along the bottom sets the width. above it c1 at the left, the ystage under the
+# idac's sinks with the yxmirror and xcr below it, and the ibuffer at the right with the lp
+# follower over it; the idac and the hp follower along the top. the followers' output stages keep
+# 85 um or more from the bank. a channel under the idac carries x1, r, bc and the bias lines, and a
+# corridor right of the ystage column the risers.
+set W 404
+set H 247
 set port 0
 
-place xib bosvc_ibuffer 375 18 1
-place xidac bosvc_idac 570 174.1
-place xys bosvc_ystage [expr {[px xidac ICY] + 13.97}] 156
+place xidac bosvc_idac 139.19 160.5
+lassign [extent bosvc_ystage] a b c d
+lassign [local bosvc_ystage Y] yx
+place xys bosvc_ystage [expr {[px xidac ICY] - $yx}] [expr {150.5 - $d}]
+set ys_bottom [expr {150.5 - $d + $b}]
+lassign [extent bosvc_yxmirror] a b c d
+place xyx bosvc_yxmirror [expr {137.0 - $a}] [expr {$ys_bottom - 3.0 - $d}]
+place xib bosvc_ibuffer 309.51 81.84
+place xzf1 bosvc_zfollower 255.84 115.6
+place xzf2 bosvc_hpfollower 356.41 167.59 1
 isolated xys {Y IIN VREF VREF}
-place xyx bosvc_yxmirror 544 143
-place xzf1 bosvc_zfollower 348 194.6
-place xzf2 bosvc_hpfollower 60 90
-mim xcr 36.5 490 141
-mims xc1 57.74 671.7 103.5
+mims xc1 57.74 75.0 88.0
+mim xcr 36.5 169.0 48.4
 
-# R1 and R2 between dummies: X1 and VREF at the right end, X2 and VREF at the left
-set bank 399
-dummy rd1 $bank 52
-resistor r1 $bank 56
-dummy rd2 $bank 60
-resistor r2 $bank 64
-dummy rd3 $bank 68
-route VSS 0.6 $bank 66.44 $bank 2
+# R1 (X1 left, VREF right) and R2 (VREF left, X2 right) between dummies
+set bank 202
+dummy rd1 $bank 8
+resistor r1 $bank 12
+dummy rd2 $bank 16
+resistor r2 $bank 20
+dummy rd3 $bank 24
+route VSS 0.6 $bank 22.44 $bank 2
 stack $bank 2 5 7
 
-# lanes right of the bank (metal5), tracks under the idac (metal4) and above the ibuffer (metal4)
-set lane_x1 596.0
-set lane_vref 597.2
-set lane_ib3 598.4
-set track_ib2 164.2
-set track_ib3 165.4
-set track_ib1 166.6
-set track_bc 167.8
-set track_r 169.0
-set track_x1 170.2
-set track_vref 42.0
-set track_y2 43.2
-set track_x2 44.4
-set low_ib3 45.6
+# tracks
+set ch_x1 151.6
+set ch_ib3 153.2
+set ch_ib1 154.4
+set ch_bc 155.6
+set ch_r 156.8
+set lane_x1 5.0
+set lane_x2 399.0
+set track_vref 27.5
+set lane_bc 198.0
+set lane_r 201.0
+set lane_vss 215.0
+set lane_vref 222.0
+set lane_ib3 345.0
+set gap_ib 104.8
 
-# X1: R1's right head, ICX, the mirror's output and the follower's input
-stack {*}[head $bank 56 right] 1 4
-up xidac ICX 5
-up xyx OUT 5
-up xzf1 IN 5
-route X1 0.38 {*}[head $bank 56 right] $lane_x1 56 $lane_x1 $track_x1 [px xzf1 IN] $track_x1 {*}[at xzf1 IN]
-route X1 0.38 [px xidac ICX] $track_x1 {*}[at xidac ICX]
-stack [px xidac ICX] $track_x1 4 5
-route X1 0.38 {*}[at xyx OUT] [px xyx OUT] $track_x1
-stack [px xyx OUT] $track_x1 4 5
-name X1 m4 450 $track_x1
-
-# VREF: R1's left head, the left edge, the ibuffer, R2's right head, the ystage and XCR
-stack {*}[head $bank 56 left] 1 4
-stack {*}[head $bank 64 right] 1 4
-up xib VREF 5
-up xys VREF 5
-route VREF 0.38 {*}[head $bank 56 left] 200.8 56 200.8 $track_vref $lane_vref $track_vref $lane_vref 140 510.5 140
-route VREF 0.38 200.8 56 0.19 56
-route VREF 0.38 [px xib VREF] $track_vref {*}[at xib VREF]
-stack [px xib VREF] $track_vref 4 5
-route VREF 0.38 {*}[head $bank 64 right] $lane_vref 64
-stack $lane_vref 64 4 5
-route VREF 0.38 [px xys VREF] 140 {*}[at xys VREF]
-stack [px xys VREF] 140 4 5
-bottom_plate 510.5 140 [expr {490 + 18.25}]
-
-# Y: ICY down to the ystage, across to c1's top plate, and out to the right edge
+# Y: ICY straight down onto M1's source, c1's top plate off that line, IIN at the left edge
 up xidac ICY 5
 up xys Y 5
-route IIN 0.38 {*}[at xidac ICY] {*}[at xys Y] 610.3 [py xys Y]
-stack 610.3 [py xys Y] 4 5
-top_plate 610.3 [py xys Y] 620
-top_plate 733.2 133.0 725
-stack 733.2 133.0 4 5
-route IIN 0.38 733.2 133.0 [expr {$W - 0.19}] 133.0
+wire IIN m5 0.38 {*}[at xidac ICY] {*}[at xys Y]
+top_plate [px xys Y] 140.0 132.0
+top_plate 13.5 100.0 17.5
+stack 13.5 100.0 4 5
+route IIN 0.38 13.5 100.0 0.19 100.0
+
+# D: over a VDD plane on metal4 from the ystage's VDD to the mirror's
+set dx [px xys D]
+set dy [py xys D]
+set ix [px xyx IN]
+set iy [py xyx IN]
+set plane [list [expr {$dx - 2.3}] [expr {$iy - 1.1}] [expr {$ix + 1.9}] [expr {$dy + 0.8}]]
+rect m4 {*}$plane
+rect m4 [expr {[px xyx VDD] - 0.3}] [expr {$iy + 1.3}] [expr {$dx - 2.3}] [expr {$ys_bottom + 0.5}]
+box values [expr {$dx - 0.54}]um [expr {$dy - 0.54}]um [expr {$dx + 0.54}]um [lindex $plane 3]um
+erase m4
+box values [expr {$ix - 0.54}]um [lindex $plane 1]um [expr {[px xyx BC] + 0.54}]um [expr {[py xyx BC] + 0.54}]um
+erase m4
+up xys VDD
+up xyx VDD
+up xys D 5
+up xyx IN 5
+wire D m5 0.38 $dx $dy $dx $iy
+wire D m5 0.38 $dx $iy $ix $iy
+name D m5 $dx [expr {($dy + $iy) / 2}]
+# the plane up to the top ring, and the ystage's VSS beside it
+set vx [expr {[px xyx VDD] + 0.3}]
+stack $vx [expr {[py xyx VDD] + 1.0}] 4 5
+wire VDD m5 0.38 $vx [expr {[py xyx VDD] + 1.0}] $vx [expr {$H - 8.5}]
+stack $vx [expr {$H - 8.5}] 5 7
+up xys VSS 5
+set sx [expr {$vx + 1.4}]
+route VSS 0.38 {*}[at xys VSS] [px xys VSS] 150.9 $sx 150.9 $sx [expr {$H - 2}]
+stack $sx [expr {$H - 2}] 5 7
+
+# X1: R1's left head, up the left edge, the channel, ICX, the mirror's output and the LP follower
+stack {*}[head $bank 12 left] 1 4
+route X1 0.38 {*}[head $bank 12 left] $lane_x1 12 $lane_x1 $ch_x1 [px xyx OUT] $ch_x1 {*}[at xyx OUT]
+up xidac ICX 5
+stack [px xidac ICX] $ch_x1 4 5
+wire X1 m5 0.38 [px xidac ICX] $ch_x1 {*}[at xidac ICX]
+up xyx OUT 5
+up xzf1 IN 5
+route X1 0.38 {*}[at xyx OUT] [px xzf1 IN] [py xyx OUT] {*}[at xzf1 IN]
+name X1 m4 60 $ch_x1
+
+# VREF: both resistor ends, the port at the right edge, xcr's bottom plate, the ystage, the ibuffer
+stack {*}[head $bank 12 right] 1 4
+stack {*}[head $bank 20 left] 1 5
+route VREF 0.38 {*}[head $bank 12 right] 391.0 12 391.0 $track_vref [lindex [head $bank 20 left] 0] $track_vref {*}[head $bank 20 left]
+route VREF 0.38 {*}[head $bank 12 right] [expr {$W - 0.19}] 12
+up xys VREF 5
+wire VREF m5 0.38 {*}[at xys VREF] [px xys VREF] [expr {48.4 + 18.0}]
+wire VREF m5 0.38 [px xys VREF] [expr {48.4 - 18.0}] [px xys VREF] $track_vref
+stack [px xys VREF] $track_vref 4 5
+up xib VREF 5
+route VREF 0.38 $lane_vref $track_vref $lane_vref [py xib VREF] {*}[at xib VREF]
+stack $lane_vref $track_vref 4 5
+
+# X2: R2's right head, the ibuffer's output and the HP follower's input
+stack {*}[head $bank 20 right] 1 4
+up xib X 5
+up xzf2 IN 5
+route X2 0.38 {*}[head $bank 20 right] $lane_x2 20 $lane_x2 [py xzf2 IN] {*}[at xzf2 IN]
+route X2 0.38 {*}[at xib X] $lane_x2 [py xib X]
+stack $lane_x2 [py xib X] 4 5
+name X2 m4 380 [py xib X]
 
 # Y2: c1's bottom plate to the ibuffer's input
 up xib Y 5
-route Y2 0.38 {*}[at xib Y] [px xib Y] $track_y2 642.2 $track_y2 642.2 45.0
-name Y2 m4 500 $track_y2
+bottom_plate 136.5 [py xib Y] 133.5
+route Y2 0.38 136.5 [py xib Y] {*}[at xib Y]
+name Y2 m4 140 [py xib Y]
 
-# D: the ystage's drain to the mirror's input
-up xys D
-up xyx IN 5
-route D 0.38 {*}[at xys D] [px xyx IN] [py xys D] {*}[at xyx IN]
-name D m4 560 [py xys D]
-
-# R: the replica gate, ICR and XCR's top plate
+# R: the replica gate, ICR and xcr's top plate
 up xys R 5
 up xidac ICR 5
-route R 0.38 {*}[at xys R] [px xys R] $track_r 490 $track_r
-route R 0.38 [px xidac ICR] $track_r {*}[at xidac ICR]
-stack [px xidac ICR] $track_r 4 5
-stack 490 $track_r 4 5
-top_plate_y 490 $track_r 150
-name R m4 540 $track_r
+route R 0.38 {*}[at xys R] [px xys R] $ch_r [px xidac ICR] $ch_r {*}[at xidac ICR]
+route R 0.38 [px xys R] $ch_r $lane_r $ch_r $lane_r 69.5 175.0 69.5
+stack 175.0 69.5 4 5
+top_plate_y 175.0 69.5 66.0
+name R m4 120 $ch_r
 
-# BC: the mirror's cascode bias to ICB
+# BC: the mirror's cascode bias, the ystage's copy and ICB
 up xyx BC 5
+up xys BC 5
 up xidac ICB 5
-route BC 0.38 {*}[at xyx BC] [px xyx BC] $track_bc [px xidac ICB] $track_bc {*}[at xidac ICB]
-name BC m4 650 $track_bc
-
-# X2: R2's left head, the ibuffer's output and the HP follower's input
-stack {*}[head $bank 64 left] 1 4
-up xib X 5
-up xzf2 IN 5
-route X2 0.38 {*}[head $bank 64 left] 202.0 64 202.0 $track_x2
-route X2 0.38 {*}[at xzf2 IN] [px xzf2 IN] $track_x2 [px xib X] $track_x2 {*}[at xib X]
-stack 202.0 $track_x2 4 5
-name X2 m4 300 $track_x2
+route BC 0.38 {*}[at xyx BC] [px xyx BC] 98.0 $lane_bc 98.0 $lane_bc $ch_bc [px xidac ICB] $ch_bc {*}[at xidac ICB]
+route BC 0.38 {*}[at xys BC] [px xys BC] $ch_bc $lane_bc $ch_bc
+name BC m4 210 $ch_bc
 
 # bias currents
 up xidac IB1 5
 up xzf1 IB 5
-route IB1 0.38 {*}[at xidac IB1] [px xidac IB1] $track_ib1 [px xzf1 IB] $track_ib1 {*}[at xzf1 IB]
-name IB1 m4 450 $track_ib1
-up xidac IB2 5
+route IB1 0.38 {*}[at xidac IB1] [px xidac IB1] $ch_ib1 [px xzf1 IB] $ch_ib1 {*}[at xzf1 IB]
+name IB1 m4 200 $ch_ib1
+# IB2 leaves the idac under its bypass plate on metal4
+stack {*}[at xidac IB2] 3 4
 up xzf2 IB 5
-route IB2 0.38 {*}[at xidac IB2] [px xidac IB2] $track_ib2 [px xzf2 IB] $track_ib2 {*}[at xzf2 IB]
-name IB2 m4 300 $track_ib2
+route IB2 0.38 {*}[at xidac IB2] [px xzf2 IB] [py xidac IB2] {*}[at xzf2 IB]
+name IB2 m4 260 [py xidac IB2]
 up xidac IB3 5
 up xib IB 5
-route IB3 0.38 {*}[at xidac IB3] [px xidac IB3] $track_ib3 $lane_ib3 $track_ib3 $lane_ib3 $low_ib3 [px xib IB] $low_ib3 {*}[at xib IB]
-name IB3 m4 450 $low_ib3
+route IB3 0.38 {*}[at xidac IB3] [px xidac IB3] $ch_ib3 $lane_ib3 $ch_ib3 $lane_ib3 [py xib IB] {*}[at xib IB]
+name IB3 m4 200 $ch_ib3
 
 # supplies: VSS ring outside, VDD ring inside, each block tied to the nearest side
 ring 0 4
 ring 6.5 4
-up xidac VSS 5
-route VSS 0.6 {*}[at xidac VSS] [px xidac VSS] [expr {$H - 2}]
-stack [px xidac VSS] [expr {$H - 2}] 5 7
+up xidac VSS
+route VSS 0.6 {*}[at xidac VSS] 2 [py xidac VSS]
+stack 2 [py xidac VSS] 4 6
 up xidac VDD
-route VDD 0.6 {*}[at xidac VDD] 480 [py xidac VDD] 480 [expr {$H - 8.5}]
-stack 480 [expr {$H - 8.5}] 5 7
-# the ystage's few uA on narrow lines, stepped off the Y line before going up
-up xys VSS
-route VSS 0.38 {*}[at xys VSS] 568.5 [py xys VSS] 568.5 [expr {$H - 2}]
-stack 568.5 [expr {$H - 2}] 5 7
-up xys VDD
-route VDD 0.38 {*}[at xys VDD] 570.0 [py xys VDD] 570.0 [expr {$H - 8.5}]
-stack 570.0 [expr {$H - 8.5}] 5 7
-up xyx VDD
-route VDD 0.6 {*}[at xyx VDD] 510 [py xyx VDD] 510 [expr {$H - 8.5}]
-stack 510 [expr {$H - 8.5}] 5 7
+route VDD 0.6 {*}[at xidac VDD] 8.5 [py xidac VDD]
+stack 8.5 [py xidac VDD] 4 6
 up xzf1 VDD 5
 route VDD 0.6 {*}[at xzf1 VDD] [px xzf1 VDD] [expr {$H - 8.5}]
 stack [px xzf1 VDD] [expr {$H - 8.5}] 5 7
@@ -387,21 +435,21 @@ up xzf1 VSS 5
 route VSS 0.6 {*}[at xzf1 VSS] [px xzf1 VSS] [expr {$H - 2}]
 stack [px xzf1 VSS] [expr {$H - 2}] 5 7
 up xzf2 VDD
-route VDD 0.6 {*}[at xzf2 VDD] 8.5 [py xzf2 VDD]
-stack 8.5 [py xzf2 VDD] 4 6
+route VDD 0.6 {*}[at xzf2 VDD] [expr {$W - 8.5}] [py xzf2 VDD]
+stack [expr {$W - 8.5}] [py xzf2 VDD] 4 6
 up xzf2 VSS
-route VSS 0.6 {*}[at xzf2 VSS] 2 [py xzf2 VSS]
-stack 2 [py xzf2 VSS] 4 6
+route VSS 0.6 {*}[at xzf2 VSS] [expr {$W - 2}] [py xzf2 VSS]
+stack [expr {$W - 2}] [py xzf2 VSS] 4 6
 up xib VDD 5
-route VDD 0.6 {*}[at xib VDD] [px xib VDD] 8.5
-stack [px xib VDD] 8.5 5 7
+route VDD 0.6 {*}[at xib VDD] [px xib VDD] $gap_ib [expr {$W - 8.5}] $gap_ib
+stack [expr {$W - 8.5}] $gap_ib 4 6
 up xib VSS
-route VSS 0.6 {*}[at xib VSS] [expr {$W - 2}] [py xib VSS]
-stack [expr {$W - 2}] [py xib VSS] 4 6
+route VSS 0.6 {*}[at xib VSS] $lane_vss [py xib VSS] $lane_vss 2
+stack $lane_vss 2 5 7
 
 # substrate ring under the VSS ring, tied at the sides
 subring 2 2 [expr {$W - 2}] [expr {$H - 2}]
-foreach y {30 90 170 230} {
+foreach y {40 130 170 230} {
     stack 2 $y 1 6
     stack [expr {$W - 2}] $y 1 6
 }
@@ -409,13 +457,13 @@ foreach y {30 90 170 230} {
 # ports in the subcircuit's order
 edge VDD m7 0 [expr {$H - 10.5}] 6.5 [expr {$H - 6.5}]
 edge VSS m7 0 [expr {$H - 4}] 1 $H
-edge VREF m4 0 [expr {56 - 0.19}] 1 [expr {56 + 0.19}]
+edge VREF m4 [expr {$W - 1}] [expr {12 - 0.19}] $W [expr {12 + 0.19}]
 foreach net {IREF} {
     up xidac $net 5
     route $net 0.38 {*}[at xidac $net] [px xidac $net] [expr {$H - 0.19}]
     edge $net m5 [expr {[px xidac $net] - 0.19}] [expr {$H - 1}] [expr {[px xidac $net] + 0.19}] $H
 }
-edge IIN m4 [expr {$W - 1}] [expr {133.0 - 0.19}] $W [expr {133.0 + 0.19}]
+edge IIN m4 0 [expr {100.0 - 0.19}] 1 [expr {100.0 + 0.19}]
 foreach net {D3 D2 D1 D0} {
     up xidac $net 5
     route $net 0.38 {*}[at xidac $net] [px xidac $net] [expr {$H - 0.19}]
@@ -424,9 +472,9 @@ foreach net {D3 D2 D1 D0} {
 up xzf1 OUT 5
 route VLP 0.38 {*}[at xzf1 OUT] [px xzf1 OUT] [expr {$H - 0.19}]
 edge VLP m5 [expr {[px xzf1 OUT] - 0.19}] [expr {$H - 1}] [expr {[px xzf1 OUT] + 0.19}] $H
-up xzf2 OUT
-route VHP 0.38 {*}[at xzf2 OUT] 0.19 [py xzf2 OUT]
-edge VHP m4 0 [expr {[py xzf2 OUT] - 0.19}] 1 [expr {[py xzf2 OUT] + 0.19}]
+up xzf2 OUT 5
+route VHP 0.38 {*}[at xzf2 OUT] [px xzf2 OUT] 201.0 [expr {$W - 0.19}] 201.0
+edge VHP m4 [expr {$W - 1}] [expr {201.0 - 0.19}] $W [expr {201.0 + 0.19}]
 
 margins
 set f [open bosvc.isolbox w]
