@@ -29,7 +29,7 @@ XMP RC BC VDD VDD sg13_hv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68
 * a ring on VDD put the p-well junction (about 0.1 pF with M1C in the wells) between VDD and Y,
 * whose current C1 carried into X2 (VHP -16 dB at 4 MHz); on VREF the junction sits near zero bias.
 * M1's two wells each hold a half of M1 and of M1C; M2's holds M2 alone.
-XI1A Y VREF VSS isolbox w=12.1u l=14.91u
-XI1B Y VREF VSS isolbox w=12.1u l=14.91u
+XI1A Y VREF VSS isolbox w=12.1u l=9.91u
+XI1B Y VREF VSS isolbox w=12.1u l=9.91u
 XI2 VREF VREF VSS isolbox w=8.62u l=8.21u
 .ends bosvc_ystage

@@ -167,10 +167,10 @@ proc gate_high {net name j} {
 }
 
 
-# isolated p-well around devices
+# isolated p-well around devices, its NWell ring (and so the nBuLay) on net ring
 # at m = 1.65 um the nBuLay encloses the device's p+ active by 1.58 um (nmosi.b asks 1.24 um), and
 # its 0.9 um NWell ring (nmosi.d asks 0.62 um) keeps 0.68 um from that active (NW.f1 asks 0.62 um).
-proc isolate {names net} {
+proc isolate {names net ring} {
     set m 1.65
     set first [lindex $names 0]
     set x0 [expr {[dv $first x] - [dv $first rx] - $m}]
@@ -202,7 +202,14 @@ proc isolate {names net} {
         }
     }
     foreach name $names { dict set ::dev $name iso [list $x0 $y0 $x1 $y1] }
-    lappend ::iso [format "%s VDD VSS isolbox w=%.3fu l=%.3fu" $net [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    lappend ::iso [format "%s %s VSS isolbox w=%.3fu l=%.3fu" $net $ring [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
+# NWell ring tied at x on its bottom side
+proc ring_tie {net name x} {
+    set y [expr {[lindex [dv $name iso] 1] + 0.45}]
+    via1 $x $y
+    stub $net $x $y
 }
 
 # p+ substrate ring on a box
@@ -229,13 +236,13 @@ proc tie {name j i} {
 }
 
 # bosvc_ystage, M1 in halves about M2
-# each half of M1 shares its p-well with a half of the cascode M1C on its outer side, and MB sits
-# above M2 in M2's p-well. rows start at y = 0, the bottom of the guard rings.
+# each half of M1 shares its p-well with a half of the cascode M1C on its outer side; MB and MP sit
+# right of the wells in the substrate. rows start at y = 0, the bottom of the guard rings.
 begin bosvc_ystage
 foreach {s m1 m1c k j jc dm sy} {-1 m1a m1ca 2 1 1 2 {0 1 3} 1 m1b m1cb 1 3 2 1 {0 2 3}} {
     device $m1 sg13_hv_nmos 3.3 1 3 [expr {$s * 12.2}] 2.525
-    device $m1c sg13_hv_nmos 10 0.5 2 [expr {$s * 16.87}] 5.875
-    isolate [list $m1c $m1] Y
+    device $m1c sg13_hv_nmos 5 0.5 2 [expr {$s * 16.87}] 3.375
+    isolate [list $m1c $m1] Y VREF
     gate_strap $m1 $k [expr {$k + 1}]
     gate R $m1 2
     gate Y $m1 $j
@@ -250,12 +257,11 @@ foreach {s m1 m1c k j jc dm sy} {-1 m1a m1ca 2 1 1 2 {0 1 3} 1 m1b m1cb 1 3 2 1 
     set a [expr {[dv $m1c x] - $s * [dv $m1c rx]}]
     set b [expr {[dv $m1 x] + $s * [dv $m1 rx]}]
     rect m1 [expr {min($a, $b) - 0.1}] 1.0 [expr {max($a, $b) + 0.1}] 1.4
-    stub VDD [expr {$s * 18.9}] [expr {[lindex [dv $m1 iso] 1] + 0.45}]
+    ring_tie VREF $m1 [expr {$s * 18.9}]
 }
 device m2 sg13_hv_nmos 3.3 1 3 0 2.525
-device mb sg13_hv_nmos 2 4 1 0 7.325
-isolate {m2 mb} VREF
-# R rises from stripe 2 and gate 3, between MB's gate and drain
+isolate m2 VREF VREF
+# R rises from stripe 2 and gate 3
 gate_strap m2 2 3
 gate R m2 3
 tie m2 3 3
@@ -263,32 +269,48 @@ gate VREF m2 1
 sd VREF m2 0 1
 sd R m2 2
 body VREF m2 0 bot
-gate RC mb 1
-sd RC mb 1
-# mb's source on its ring, and its ring on m2's
-rect m1 [expr {[sx mb 0] - 0.1}] [expr {[ring_top m2] - 0.08}] [expr {[sx mb 0] + 0.1}] [expr {[stripe_bot mb] + 0.1}]
-stub VDD -3.4 [expr {[lindex [dv m2 iso] 1] + 0.45}]
+ring_tie VREF m2 -3.4
+
+# cascode bias diode in the substrate
+# flattened as mp is: as a device cell it made ext2spice name the substrate node Y
+device mb sg13_hv_nmos 10 1 4 24.6 5.875
+flatten -doinplace mb
+gate_strap mb 1 4
+gate RC mb 2
+sd RC mb 1 3
+sd VREF mb 0 2 4
+body VSS mb [gx mb 4] bot
 
 # cascode bias pmos in its own n-well
 # flattened, since as a subcell without substrate it made ext2spice write the substrate as VREF
-device mp sg13_hv_pmos 2 3 1 25.5 10.835
+device mp sg13_hv_pmos 2 3 1 31.7 8.0
 flatten -doinplace mp
 gate BC mp 1
 sd RC mp 1
 sd VDD mp 0
 body VDD mp [dv mp x] bot
 
-subring -21.2 -6.9 29.7 15.8
-via1 -20.5 -6.9
-stub VSS -20.5 -6.9
-track RC 14.2
-track R 14.9
-track BC 14.9
+# d over a vdd shield, beside the vdd track
+# metal1 under d's track and its risers out of the wells, tied at both ends; d's capacitance to vss
+# would make the mirror lag vdd.
+rect m1 -19.5 -6.55 19.5 -4.3
+foreach x {-16.87 16.87} { rect m1 [expr {$x - 0.3}] -4.3 [expr {$x + 0.3}] -1.45 }
+foreach x {-17.6 17.6} {
+    via1 $x -4.95
+    stub VDD $x -4.95
+}
+
+subring -21.2 -6.9 35.5 12.5
+via1 34.5 -6.9
+stub VSS 34.5 -6.9
+track RC 9.2
+track BC 10.0
+track R 7.2
 track Y -2.5
 track dm -3.2
-track D -3.9
-track VREF -4.6
-track VDD -5.3
+track VREF -3.9
+track VDD -4.6
+track D -5.3
 track VSS -6.0
 finish bosvc_ystage {Y D R VREF BC VDD VSS}
 
@@ -666,7 +688,7 @@ track VSS 80.6 0.6
 # stack bypass over the dac and bias rows
 # the Metal5 plate drops onto both VDD tracks beneath it, and SUM2 comes up beside its riser at
 # x = 0, clear of the ICY and ICX tracks below the plate.
-mim cb 57.75 57.75 32.695 44.475
+mim cb 57.74 57.74 32.695 44.475
 plate SUM2 cb top
 foreach y {35.65 55.2} {
     foreach x {8.0 20.0 32.0 44.0 56.0} { via34 $x $y }

@@ -21,12 +21,18 @@ proc flat {cell {flatten 0}} {
     ext2spice cthresh 0
     ext2spice -o $cell.magic.spice
 
-    # each nBuLay is its NWell ring's node, which is tied to VDD
     set f [open $cell.magic.spice]
     set text [read $f]
     close $f
     regsub -all "${cell}_flat" $text $cell text
-    regsub -all {[^\s]*dw_[0-9n_]+#} $text VDD text
+
+    # each nBuLay is one node with its NWell ring, so it takes the net that the ring is wired to;
+    # a node still named dw_ is a ring wired to no net, and then no netlist is written
+    set floating [lsort -unique [regexp -all -inline {[^\s]*dw_[0-9n_]+#} $text]]
+    if {[llength $floating]} {
+        puts "extract: $cell: nBuLay and NWell ring on no net: $floating"
+        return
+    }
     set kept {}
     foreach line [split $text \n] {
         if {[regexp {^C\S* (\S+) (\S+) } $line -> a b] && $a eq $b} continue
