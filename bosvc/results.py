@@ -89,8 +89,7 @@ def table(configs: list[Path], run: str) -> str:
 # the README's summary: the binding rows and the main own rows
 SUMMARY = ("lp_corner_top", "corner_ratio", "offset", "lp_zt", "thd", "zf1_pm", "zf2_pm", "power",
            "noise", "function_typ", "function", "ib_pm", "startup", "model_corner", "hp_thd", "function_vref",
-           "thd_dc15", "thd_dc4", "rejection_lp", "rejection_hp", "lp_out_offset", "hp_out_offset", "core_corner",
-           "top_corner")
+           "thd_dc15", "thd_dc4", "rejection_lp", "rejection_hp", "lp_out_offset", "hp_out_offset", "core_corner")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
 

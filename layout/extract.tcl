@@ -70,8 +70,8 @@ proc flat {cell {flatten 0}} {
     close $f
 }
 
-# bosvc_ystage alone, then the whole macro
+# bosvc_ystage alone, then the whole macro where make macro has drawn it
 gds noduplicates true
 flat bosvc_ystage
-flat bosvc 1
+if {[file exists bosvc.gds]} { flat bosvc 1 }
 quit -noprompt
