@@ -35,7 +35,8 @@ Block diagram
 The input current enters the Y port. The share that M1 passes is mirrored from D to X1 and turned
 into a voltage by R1, and the share that C1 takes is carried from Y2 to X2 by the regulated current
 buffer and turned into a voltage by R2. Each X node is buffered to its output by a unity follower.
-The drawn core consists of bosvc_ystage, bosvc_yxmirror, bosvc_zfollower and bosvc_idac.
+The drawn core consists of bosvc_ystage, bosvc_yxmirror, bosvc_zfollower and bosvc_idac; since
+release 0.4 bosvc_ibuffer and bosvc_hpfollower are drawn too.
 
 Transfer functions
 ~~~~~~~~~~~~~~~~~~
@@ -624,10 +625,10 @@ Results
 
 Every row of the sign-off, locked and own, with its worst figure over the locked corners (tt: 3.3 V,
 27 C; ss_cold: ss, 3.0 V, -40 C, resistors and capacitors wcs; ff_hot: ff, 3.6 V, 125 C, bcs), or
-over 40 fixed-seed mismatch samples at tt where the row says so. "Extracted core" means that the
-four drawn cells are simulated from their extraction, and bosvc_ibuffer, bosvc_hpfollower, R1, R2,
-C1 and the estimated wire loads between the blocks as schematic (signoff labels such runs "on the
-schematic", since two leaf cells are not drawn). "Model" is a figure of the model bench. A stretch
+over 40 fixed-seed mismatch samples at tt where the row says so. "Extracted" means that the six
+drawn blocks are simulated from their extraction, and R1, R2, C1, XCR and the estimated wire loads
+between the blocks as the schematic top level; "extracted core" in a release 0.3 figure means the
+four blocks drawn then. "Model" is a figure of the model bench. A stretch
 row gates nothing. The table is written from the reports of the run it names by
 ``python3 -m bosvc.results``.
 
@@ -779,16 +780,18 @@ model follows the transistors.
 
    LP corner against temperature at tt and 3.3 V, model, make datasheet.
 
-Drawn core
-----------
+Drawn blocks
+------------
 
-``make layout`` runs ``layout/core.tcl`` in batch Magic and writes the GDS of each core cell under
-``build/layout/``, then ``layout/extract.tcl`` writes bosvc_ystage's own extracted netlist, with each
-isolated p-well added as the kit's isolbox sized from the drawn nBuLay. The devices come from the
-kit's generators and are placed in rows with common-centroid matching and dummies at the row ends.
-The four cells are drawn separately and not yet placed together.
+``make layout`` runs ``layout/core.tcl`` in batch Magic and writes the GDS of each of the six
+blocks under ``build/layout/``, then ``layout/extract.tcl`` writes bosvc_ystage's own extracted
+netlist, with each isolated p-well added as the kit's isolbox sized from the drawn nBuLay and on the
+net of its NWell ring (VREF). The devices come from the kit's generators and are placed in rows with
+common-centroid matching and dummies at the row ends. Every row of the sign-off simulates the six
+blocks' extractions; the top level (R1, R2, C1, XCR and the wiring between blocks, with estimated
+wire loads) is simulated from cells/bosvc.spice.
 
-.. list-table:: Core cells (make layout; figures of the script's own margin printout)
+.. list-table:: Drawn blocks (make layout; sizes from the GDS bounding box)
    :header-rows: 1
    :widths: 18 16 12 54
 
@@ -797,9 +800,10 @@ The four cells are drawn separately and not yet placed together.
      - Area (um2)
      - Matching
    * - bosvc_ystage
-     - 35.4 x 15.6
-     - 551
-     - M1 in two halves about M2, each device in its own isolated p-well
+     - 57.0 x 19.6
+     - 1129
+     - M1 and its drain cascode M1C in two halves about the replica M2, each half in an isolated
+       p-well; the cascode's bias diode and its PMOS source beside them; D over a VDD-tied shield
    * - bosvc_yxmirror
      - 56.6 x 28.6
      - 1618
@@ -808,20 +812,33 @@ The four cells are drawn separately and not yet placed together.
      - 113.3 x 45.2
      - 5119
      - input pair and mirror load each ABBA in one row, bias row in common centroid
+   * - bosvc_hpfollower
+     - 118.8 x 61.3
+     - 7280
+     - input pair A B B A as four devices, each in an n-well on its own source; degeneration
+       resistor in eight bars on the axis; mirror ABBA; bias devices in two crossed rows
    * - bosvc_idac
      - 268.4 x 82.4
      - 22115
      - output sinks X Y N N Y X about their diode, DAC units about the reference in two mirrored
-       halves, PMOS mirror P1 P2 P2 P1
+       halves, PMOS mirror P1 P2 P2 P1; the stack bypass (5 pF) over the dac rows
+   * - bosvc_ibuffer
+     - 173.9 x 74.5
+     - 12965
+     - Y and X sinks with their diode and the amplifier's tail in seven rows of common centroid
+       (same centroid and second moments); amplifier pair and load AABBBBAA; mirror AABBBBAA and
+       its cascodes 3 4 4 3; the filter capacitor (two MIM squares) over the sinks
 
-N+ active lies at most 2.16 um (ystage), 4.25 um (idac) and 3.61 um (zfollower) from a substrate
-tie, against the 20 um of LU.b, and the least space beside a wide metal3 line is 0.30 um against
-0.24 um. The extracted wiring between blocks is 33 fF on X1, 82 fF on D and 7 fF on Y, beside the
-top level's estimates of 20, 20 and 30 fF (pex netlists of signoff run signoff/bosvc_core.toml,
-summed by ``layout/netcap.py``). signoff's lvs refuses bosvc_ystage's isolbox, so ``make
-ystage-lvs`` stands in (netgen with the kit's setup against Magic's extraction; it does not show
-that each nBuLay is tied to VDD). The other three cells pass signoff's lvs, and all four its drc
-and pex.
+The script prints its margins: N+ active lies at most 4.50 um from a substrate tie against the 20 um
+of LU.b, and the least space beside a wide metal3 line is 0.30 um against 0.24 um. signoff's lvs
+refuses bosvc_ystage's isolbox, so ``make ystage-lvs`` stands in (netgen with the kit's setup against
+Magic's extraction; it does not show that each nBuLay is on the net its isolbox line names). The
+other five cells pass signoff's lvs, and all six its drc and pex.
+
+The macro, ``layout/top.tcl`` (``make macro``), places the six blocks with R1, R2 (with dummies), C1
+(four MIM squares, since one MIM may not pass 5625 um2), XCR, supply rings, edge pins and a LEF. Its
+floorplan for the release 0.4 blocks is not yet clean (signoff/pending, bosvc_macro), so it is built
+outside CI and no figure here comes from it.
 
 .. figure:: layout_bosvc_ystage.png
 
@@ -901,8 +918,10 @@ its Figure 5) in the following points.
 Records
 -------
 
-Every figure in this datasheet names the run that made it and its source: "extracted core" as
-under Results, "schematic" for a block bench, "model" for the model.
+Every figure in this datasheet names the run that made it and its source: "extracted" and
+"extracted core" as under Results, "schematic" for a block bench or a block simulated from its
+schematic, "model" for the model. Figures named "release 0.3" come from that release's circuit and
+were not rerun with the release 0.4 blocks unless the text says so.
 
 .. list-table::
    :header-rows: 1
