@@ -459,3 +459,26 @@ the extracted core).
   VDD it ran, but VHP's rejection was -15 dB (the junction couples VDD into Y), and with the rings on
   R it stopped at once. Fix: the start-up deck alone carries 1 TOhm from every node to ground
   (ngspice rshunt); the outputs settle in 20.0 us at the three corners.
+
+## Drawn blocks, release 0.4 (layout/core.tcl)
+- **HP follower: OUT beside XM1's source.** The first track order put sa beside OUT (13.5 fF into
+  XM1's source, 9.3 fF into sb). Fix: each source track lies beside its own gate's track only
+  (OUT to sa 2.4 fF); hp_thd and zf2_pm within 1 % of the schematic.
+- **ibuffer: end dummies on d2.** abba tied the end dummies to the outer drain, the amplifier
+  mirror's node d2, and Magic gave each all-one-net dummy a large source area; with d2's 20 fF of
+  wiring ib_pm fell 6.5-7 deg. Fix: AABBBBAA with the dummies on the tail and VDD, d2 short (8 fF).
+- **ibuffer: a 27:1 strip.** One sink row set the cell at 722.6 x 26.5 um. Fix: seven rows of
+  two-finger slots with the same centroid and second moments (173.9 x 74.5 um).
+- **MIM larger than the kit allows.** One MIM may not pass 5625 um2 (MIM.g): the ibuffer's 10 pF
+  and C1 are drawn as 57.74 um squares (57.735 um left a 5 nm TopMetal1 notch).
+- **ystage: NWell rings on no net.** The ring stubs had no via1, and the extraction's mapping of
+  every nBuLay to VDD hid it. Fix: a via1 per ring; the extraction takes each nBuLay's net from its
+  ring (VREF), and an nBuLay on no net stops the build.
+- **ystage: substrate named after a port.** With MP, then MB, placed as generator subcells, Magic
+  named the substrate node VREF, then Y. Fix: both are flattened into the cell.
+- **ystage: a larger p-well coupled VDD into Y.** With M1C inside M1's p-wells the junction to the
+  NWell ring grew from 2 x 40 to 2 x 128 um2, and with the rings on VDD VHP's rejection fell to
+  -16 dB. Fix: the rings on VREF (see supply rejection).
+- **Extracted LP rejection 1.9 dB below the schematic** (code 15, 4 MHz): about 1.1 dB from M1C's
+  drain junction in Y's p-well as drawn (4.8 pm2 against the schematic's 3 pm2), 0.4 dB from D's
+  wiring to nets other than VDD. The rows hold with 2.3 dB left.
