@@ -38,6 +38,10 @@ The worst figure of each binding row and of the main own rows over the three loc
 samples at tt where the row asks for them. The datasheet's results table gives every row.
 
 <!-- results: begin -->
+Not yet written for release 0.4: `python3 -m bosvc.results doc/datasheet_results.rst 'RUN'
+signoff/bosvc.toml signoff/bosvc_core.toml` writes this summary and the datasheet's table from a
+whole `signoff run`, and the run of the release 0.4 circuit had not finished when this text was
+committed. doc/datasheet_results.rst still holds the release 0.3 run.
 <!-- results: end -->
 
 ## Documents
