@@ -307,6 +307,7 @@ set lane_bc 198.0
 set lane_r 201.0
 set lane_vss 215.0
 set lane_vref 222.0
+set lane_c1 136.0
 set lane_ib3 345.0
 set gap_ib 104.8
 
@@ -320,33 +321,34 @@ stack 13.5 100.0 4 5
 route IIN 0.38 13.5 100.0 0.19 100.0
 
 # D: over a VDD plane on metal4 from the ystage's VDD to the mirror's
+# the ystage's VREF, VDD and D ports step 0.7 um apart, so the plane takes VDD's pad by a strip
+# and keeps 0.3 um from D's pad
 set dx [px xys D]
 set dy [py xys D]
 set ix [px xyx IN]
 set iy [py xyx IN]
-set plane [list [expr {$dx - 2.3}] [expr {$iy - 1.1}] [expr {$ix + 1.9}] [expr {$dy + 0.8}]]
-rect m4 {*}$plane
-rect m4 [expr {[px xyx VDD] - 0.3}] [expr {$iy + 1.3}] [expr {$dx - 2.3}] [expr {$ys_bottom + 0.5}]
-box values [expr {$dx - 0.54}]um [expr {$dy - 0.54}]um [expr {$dx + 0.54}]um [lindex $plane 3]um
+set top [expr {$dy - 0.54}]
+rect m4 [expr {[px xys VDD] - 0.24}] [expr {$iy - 1.1}] [expr {$ix + 1.9}] $top
+rect m4 [expr {[px xys VDD] - 0.24}] $top [expr {[px xys VDD] + 0.24}] [py xys VDD]
+rect m4 [expr {[px xyx VDD] - 0.3}] [expr {$iy + 1.3}] [expr {[px xys VDD] - 0.24}] [expr {$ys_bottom - 0.3}]
+box values [expr {$ix - 0.54}]um [expr {$iy - 1.1}]um [expr {[px xyx BC] + 0.54}]um [expr {[py xyx BC] + 0.54}]um
 erase m4
-box values [expr {$ix - 0.54}]um [lindex $plane 1]um [expr {[px xyx BC] + 0.54}]um [expr {[py xyx BC] + 0.54}]um
-erase m4
-up xys VDD
+up xys VDD 5
 up xyx VDD
 up xys D 5
 up xyx IN 5
 wire D m5 0.38 $dx $dy $dx $iy
 wire D m5 0.38 $dx $iy $ix $iy
 name D m5 $dx [expr {($dy + $iy) / 2}]
-# the plane up to the top ring, and the ystage's VSS beside it
+# the plane up to the top ring, the ystage's VDD joined on metal5
 set vx [expr {[px xyx VDD] + 0.3}]
 stack $vx [expr {[py xyx VDD] + 1.0}] 4 5
 wire VDD m5 0.38 $vx [expr {[py xyx VDD] + 1.0}] $vx [expr {$H - 8.5}]
+wire VDD m5 0.38 {*}[at xys VDD] $vx [py xys VDD]
 stack $vx [expr {$H - 8.5}] 5 7
+# the ystage's VSS into the ibuffer's VSS lane
 up xys VSS 5
-set sx [expr {$vx + 1.4}]
-route VSS 0.38 {*}[at xys VSS] [px xys VSS] 150.9 $sx 150.9 $sx [expr {$H - 2}]
-stack $sx [expr {$H - 2}] 5 7
+route VSS 0.38 {*}[at xys VSS] $lane_vss [py xys VSS] $lane_vss [py xib VSS]
 
 # X1: R1's left head, up the left edge, the channel, ICX, the mirror's output and the LP follower
 stack {*}[head $bank 12 left] 1 4
@@ -364,10 +366,12 @@ stack {*}[head $bank 12 right] 1 4
 stack {*}[head $bank 20 left] 1 5
 route VREF 0.38 {*}[head $bank 12 right] 391.0 12 391.0 $track_vref [lindex [head $bank 20 left] 0] $track_vref {*}[head $bank 20 left]
 route VREF 0.38 {*}[head $bank 12 right] [expr {$W - 0.19}] 12
+# the ystage's VREF steps left past c1's edge and down to the track; xcr's bottom plate drops onto it
 up xys VREF 5
-wire VREF m5 0.38 {*}[at xys VREF] [px xys VREF] [expr {48.4 + 18.0}]
-wire VREF m5 0.38 [px xys VREF] [expr {48.4 - 18.0}] [px xys VREF] $track_vref
-stack [px xys VREF] $track_vref 4 5
+route VREF 0.38 {*}[at xys VREF] [px xys VREF] 137.5 $lane_c1 137.5 $lane_c1 $track_vref
+stack $lane_c1 $track_vref 4 5
+wire VREF m5 0.38 158.0 [expr {48.4 - 18.0}] 158.0 $track_vref
+stack 158.0 $track_vref 4 5
 up xib VREF 5
 route VREF 0.38 $lane_vref $track_vref $lane_vref [py xib VREF] {*}[at xib VREF]
 stack $lane_vref $track_vref 4 5
@@ -383,8 +387,8 @@ name X2 m4 380 [py xib X]
 
 # Y2: c1's bottom plate to the ibuffer's input
 up xib Y 5
-bottom_plate 136.5 [py xib Y] 133.5
-route Y2 0.38 136.5 [py xib Y] {*}[at xib Y]
+bottom_plate 135.0 [py xib Y] 133.5
+route Y2 0.38 135.0 [py xib Y] {*}[at xib Y]
 name Y2 m4 140 [py xib Y]
 
 # R: the replica gate, ICR and xcr's top plate
