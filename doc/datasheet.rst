@@ -836,9 +836,10 @@ Magic's extraction; it does not show that each nBuLay is on the net its isolbox 
 other five cells pass signoff's lvs, and all six its drc and pex.
 
 The macro, ``layout/top.tcl`` (``make macro``), places the six blocks with R1, R2 (with dummies), C1
-(four MIM squares, since one MIM may not pass 5625 um2), XCR, supply rings, edge pins and a LEF. Its
-floorplan for the release 0.4 blocks is not yet clean (signoff/pending, bosvc_macro), so it is built
-outside CI and no figure here comes from it.
+(four MIM squares, since one MIM may not pass 5625 um2), XCR, supply rings, edge pins and a LEF, in
+404 x 247 um. Its floorplan for the release 0.4 blocks landed last and is built outside CI
+(signoff/pending, bosvc_macro); ``make top-lvs`` matches it against the flattened schematic, and no
+simulated figure here comes from its extraction.
 
 .. figure:: layout_bosvc_ystage.png
 
