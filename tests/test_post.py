@@ -71,20 +71,13 @@ def test_lp_ac_ratio(tmp_path, monkeypatch):
     assert figures["ratio"] == pytest.approx(1.1 / 0.16, rel=4e-3)
 
 
-def test_core_lp_corner_and_missing_file(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("bench,f_c", [("core_lp", 1.25e6), ("top_lp", 0.9e6)])
+def test_lp_corner_benches_and_missing_file(tmp_path, monkeypatch, capsys, bench, f_c):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["core_lp"]) == 1
-    assert "core_lp.txt" in capsys.readouterr().err
-    write(tmp_path, "core_lp.txt", "frequency", F, zlp=-5e4 / (1 + 1j * F / 1.25e6))
-    assert post.core_lp()["f_top_mhz"] == pytest.approx(1.25, rel=2e-3)
-
-
-def test_top_lp_corner_and_missing_file(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["top_lp"]) == 1
-    assert "top_lp.txt" in capsys.readouterr().err
-    write(tmp_path, "top_lp.txt", "frequency", F, zlp=-5e4 / (1 + 1j * F / 0.9e6))
-    assert post.top_lp()["f_top_mhz"] == pytest.approx(0.9, rel=2e-3)
+    assert post.main([bench]) == 1
+    assert f"{bench}.txt" in capsys.readouterr().err
+    write(tmp_path, f"{bench}.txt", "frequency", F, zlp=-5e4 / (1 + 1j * F / f_c))
+    assert post.BENCHES[bench]()["f_top_mhz"] == pytest.approx(f_c / 1e6, rel=2e-3)
 
 
 def test_missing_file_fails_the_bench(tmp_path, monkeypatch, capsys):
