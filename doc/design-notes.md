@@ -459,6 +459,13 @@ the extracted core).
   VDD it ran, but VHP's rejection was -15 dB (the junction couples VDD into Y), and with the rings on
   R it stopped at once. Fix: the start-up deck alone carries 1 TOhm from every node to ground
   (ngspice rshunt); the outputs settle in 20.0 us at the three corners.
+- **Start-up stopped at once on the extracted bosvc_ystage.** In the clean-clone CI run the start-up
+  row gave no value at tt: timestep too small at 0.45 ns, node vref, with VDD still at 75 nV. Magic
+  gives the drain of one M1 finger and the source of M2 the diffusion of the isolated p-well's tap
+  and of the VREF ring (about 19 pm2 and 200 um each, on junctions whose two ends are one net), and
+  from uic's zeros, with the models' inner nodes at zero too, ngspice found no step. Fix: no uic; the
+  ramp starts from the operating point at VDD = 0 (reached by gmin stepping). signoff sim startup:
+  20 us at tt, ss_cold and ff_hot on the six blocks' extractions.
 
 ## Drawn blocks, release 0.4 (layout/core.tcl)
 - **HP follower: OUT beside XM1's source.** The first track order put sa beside OUT (13.5 fF into
