@@ -24,37 +24,36 @@ check: setup test
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-# the test command: unit tests of the measurement code, the drawn cells built from their script with
-# the ystage stand-in match, then every sign-off configuration whole
-test: pytest layout ystage-lvs signoff
+# the test command: unit tests of the measurement code, the drawn blocks and macro built by their scripts,
+# the stand-in matches of bosvc_ystage and the macro, then every sign-off configuration whole
+test: pytest layout ystage-lvs top-lvs signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn blocks: GDS of each cell from layout/core.tcl and bosvc_ystage's extracted netlist
-# (Magic's extraction with the isolated p-wells added as isolbox lines), all under build/layout
+# the drawn blocks from layout/core.tcl, the macro bosvc from layout/top.tcl (GDS and LEF), then the
+# extracted netlists of bosvc_ystage and of the flat macro (Magic's extraction with the isolated
+# p-wells added as isolbox lines), all under build/layout
 layout:
-	mkdir -p build
+	rm -rf build/layout
+	mkdir -p build/layout
 	$(MAGIC) layout/core.tcl > build/layout.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py build/layout/bosvc_zfollower.gds build/layout/bosvc_hpfollower.gds build/layout/bosvc_ibuffer.gds
 	@for c in $(DRAWN); do test -s build/layout/$$c.gds || { echo "layout: no build/layout/$$c.gds (see build/layout.log)"; exit 1; }; done
-	$(MAGIC) layout/extract.tcl > build/extract.log 2>&1
-	@test -s build/layout/bosvc_ystage.extracted.spice || { echo "layout: no extracted bosvc_ystage (see build/extract.log)"; exit 1; }
-	@grep -h "^margin" build/layout.log
-
-# the macro bosvc from layout/top.tcl (GDS and LEF) and its flat extraction, outside CI while its
-# first floorplan is open (signoff/pending, bosvc_macro)
-macro: layout
 	$(MAGIC) layout/top.tcl > build/top.log 2>&1
-	@test -s build/layout/bosvc.gds && test -s build/layout/bosvc.lef || { echo "macro: no build/layout/bosvc.gds or .lef (see build/top.log)"; exit 1; }
+	@test -s build/layout/bosvc.gds && test -s build/layout/bosvc.lef || { echo "layout: no build/layout/bosvc.gds or .lef (see build/top.log)"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/bosvc.gds
 	$(MAGIC) layout/extract.tcl > build/extract.log 2>&1
-	@test -s build/layout/bosvc.extracted.spice || { echo "macro: no extracted bosvc (see build/extract.log)"; exit 1; }
-	@grep -h "^margin" build/top.log
+	@for c in bosvc_ystage bosvc; do test -s build/layout/$$c.extracted.spice || { echo "layout: no extracted $$c (see build/extract.log)"; exit 1; }; done
+	@grep -h "^margin" build/layout.log build/top.log
+
+# the macro is built with the blocks
+macro: layout
 
 # stand-in for signoff's lvs of bosvc_ystage, which refuses the isolbox: netgen with the kit's setup
 # matches the MOS devices of Magic's extraction (dummies dropped) and the isolbox lines written from
-# the drawn nBuLay against the schematic; it does not show that the nBuLay is drawn or tied to VDD
+# the drawn nBuLay against the schematic; it does not show that each nBuLay is on the net that its
+# isolbox line names
 ystage-lvs: layout
 	cd build/layout && netgen -batch lvs "bosvc_ystage.lvs.spice bosvc_ystage" \
 	  "../../cells/bosvc_ystage.spice bosvc_ystage" $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl \
@@ -65,11 +64,10 @@ ystage-lvs: layout
 
 # stand-in for signoff's lvs of the macro, which refuses the isolbox: netgen with the kit's setup
 # matches Magic's flat extraction of bosvc (shorted dummies dropped, isolbox lines from the drawn
-# nBuLay) against the flattened schematic, which leaves out the cparasitic wire loads of
-# cells/bosvc.spice (estimates, no devices of the layout); like ystage-lvs it does not show that
-# each nBuLay is tied to VDD
-top-lvs: macro
-	{ cat cells/bosvc_*.spice; grep -v cparasitic cells/bosvc.spice; } > build/layout/bosvc.schematic.spice
+# nBuLay) against the flattened schematic; like ystage-lvs it does not show that each nBuLay is on
+# the net that its isolbox line names
+top-lvs: layout
+	cat cells/bosvc_*.spice cells/bosvc.spice > build/layout/bosvc.schematic.spice
 	cd build/layout && netgen -batch lvs "bosvc.lvs.spice bosvc" "bosvc.schematic.spice bosvc" \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl top_lvs.out > ../top_lvs.log 2>&1
 	@grep -q "Circuits match uniquely" build/layout/top_lvs.out \

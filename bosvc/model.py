@@ -86,15 +86,19 @@ def _at(h: np.ndarray, f: float) -> complex:
                    + 1j * np.interp(math.log10(f), np.log10(GRID), h.imag))
 
 
-# the top level's passives, as cells/bosvc.spice draws them
+# the top level's passives, as cells/bosvc.spice draws them, and its wire loads from the macro's extraction
 
 PASSIVE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)(?:\s+(\S+))?\s+(rppd|cap_cmim|cparasitic)\s+(.*)$", re.I)
 
 
-def top_passives(top: Path = ROOT / "cells" / "bosvc.spice") -> list[tuple[str, str, str, str]]:
-    """(instance, first net, other net, kit line tail) of each resistor and capacitor of the top level."""
+WIRELOADS = ROOT / "benches" / "model" / "wireloads.inc"
+
+
+def top_passives(top: Path = ROOT / "cells" / "bosvc.spice", wires: Path = WIRELOADS) -> list[tuple[str, str, str, str]]:
+    """(instance, first net, other net, kit line tail) of each resistor and capacitor of the top level,
+    and of each wire load."""
     found = []
-    for line in top.read_text().splitlines():
+    for line in top.read_text().splitlines() + wires.read_text().splitlines():
         m = PASSIVE.match(line.strip())
         if m:
             name, a, b, third, kind, rest = m.groups()

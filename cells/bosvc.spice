@@ -31,18 +31,4 @@ XR2 X2 VREF VSS rppd w=2u l=385.5u
 * +-0.25 V on X2.
 XZF2 X2 VHP IB2 VDD VSS bosvc_hpfollower
 
-* estimated wire loads
-XW1 IIN VSS cparasitic c=30f
-XW2 Y2 VSS cparasitic c=130f
-XW3 X1 VSS cparasitic c=20f
-XW4 X2 VSS cparasitic c=20f
-* D is routed over a VDD shield, since its capacitance to VSS makes the mirror lag VDD
-XW5 D VDD cparasitic c=20f
-XW6 R VSS cparasitic c=10f
-XW7 BC VSS cparasitic c=10f
-XW8 IB1 VSS cparasitic c=10f
-XW9 IB2 VSS cparasitic c=10f
-XW10 IB3 VSS cparasitic c=10f
-XW11 VLP VSS cparasitic c=100f
-XW12 VHP VSS cparasitic c=100f
 .ends bosvc

@@ -102,6 +102,13 @@ proc pin {net} {
     port make
 }
 
+# an inner net named for the macro's extraction, no port
+proc tag {net} {
+    lassign [dict get $::tracks $net] x0 x1 y
+    box values ${x0}um [expr {$y - 0.1}]um [expr {$x0 + 0.2}]um [expr {$y + 0.1}]um
+    label $net c metal3
+}
+
 proc begin {cell} {
     load $cell
     set ::dev {}
@@ -1152,6 +1159,8 @@ track Y 11.1
 track d2 12.4
 track vcn 13.2
 track g 13.8
+# g is probed by bench ib_loop
+tag g
 track s1 14.4
 track VREF 15.0
 track s2 15.8

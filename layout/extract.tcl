@@ -40,6 +40,51 @@ proc flat {cell {flatten 0}} {
     }
     set text [join $kept \n]
 
+    # a net that only capacitors reach is an rppd body, whose capacitance the kit's model carries:
+    # its capacitors go (left in, they float the operating point)
+    set used {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt \S+ (.*)$} $line -> ports]} {
+            foreach n $ports { dict set used $n 1 }
+        } elseif {[regexp {^X} $line]} {
+            foreach w [lrange $line 1 end] {
+                if {[string first = $w] >= 0} break
+                dict set used $w 1
+            }
+        }
+    }
+    set kept {}
+    set bodies {}
+    foreach line [split $text \n] {
+        if {[regexp {^C\S* (\S+) (\S+) } $line -> a b]} {
+            if {![dict exists $used $a]} { dict set bodies $a 1; continue }
+            if {![dict exists $used $b]} { dict set bodies $b 1; continue }
+        }
+        lappend kept $line
+    }
+    set text [join $kept \n]
+    puts "extract: $cell: capacitors of [dict size $bodies] nets that reach no device dropped"
+
+    # the macro's c1 units and xcr named as in cells/bosvc.spice, for the probes of bench transfer
+    if {$cell eq "bosvc"} {
+        set units {A B C D}
+        set kept {}
+        foreach line [split $text \n] {
+            if {[regexp {^X\S+ IIN Y2 cap_cmim (.*)$} $line -> rest] && [llength $units]} {
+                set line "XC1[lindex $units 0] IIN Y2 cap_cmim $rest"
+                set units [lrange $units 1 end]
+            } elseif {[regexp {^X\S+ R VREF cap_cmim (.*)$} $line -> rest]} {
+                set line "XCR R VREF cap_cmim $rest"
+            }
+            lappend kept $line
+        }
+        if {[llength $units]} {
+            puts "extract: bosvc: [llength $units] of c1's four units not found"
+            return
+        }
+        set text [join $kept \n]
+    }
+
     # ports in the schematic's order
     # a GDS rewritten by extblock.py loses the order, and magic then takes other labels as ports too
     set f [open ../../cells/$cell.spice]

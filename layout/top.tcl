@@ -278,9 +278,11 @@ set ys_bottom [expr {150.5 - $d + $b}]
 lassign [extent bosvc_yxmirror] a b c d
 place xyx bosvc_yxmirror [expr {137.0 - $a}] [expr {$ys_bottom - 3.0 - $d}]
 place xib bosvc_ibuffer 309.51 81.84
+# the ibuffer's inner net g, probed by bench ib_loop as xib.g
+name xib_g m3 {*}[at xib g]
 place xzf1 bosvc_zfollower 255.84 115.6
 place xzf2 bosvc_hpfollower 356.41 167.59 1
-isolated xys {Y IIN VREF VREF}
+isolated xys {Y IIN VREF VREF VSS VSS}
 mims xc1 57.74 75.0 88.0
 mim xcr 36.5 169.0 48.4
 

@@ -177,6 +177,7 @@ def test_top_passives_of_the_filter():
     assert found["xr1"] == ("X1", "VREF", "rppd")
     assert all(found[f"xc1{unit}"] == ("IIN", "Y2", "cap_cmim") for unit in "abcd")
     assert all(kind == "cparasitic" for name, (_, _, kind) in found.items() if name.startswith("xw"))
+    assert found["xw2"] == ("Y2", "VSS", "cparasitic")
 
 
 def test_units_of_one_passive_added():
@@ -190,7 +191,7 @@ def test_top_passives_none_fails(tmp_path):
     empty = tmp_path / "top.spice"
     empty.write_text(".subckt top A\n.ends top\n")
     with pytest.raises(ModelError):
-        model.top_passives(empty)
+        model.top_passives(empty, empty)
 
 
 def test_source_impedance_of_the_host(tmp_path):
