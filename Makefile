@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := bosvc_ystage bosvc_yxmirror bosvc_idac bosvc_zfollower bosvc_hpfollower bosvc_ibuffer
 
-.PHONY: all setup demo check test pytest layout macro ystage-lvs top-lvs png signoff pending sim buck transfer r8 sweep datasheet crossings clean
+.PHONY: all setup demo check test pytest layout macro ystage-lvs top-lvs png signoff pending sim buck transfer r8 sweep datasheet crossings wireloads clean
 
 all: test
 
@@ -73,6 +73,12 @@ top-lvs: layout
 	@grep -q "Circuits match uniquely" build/layout/top_lvs.out \
 	  && echo "top-lvs: bosvc's devices and nets match its flattened schematic (netgen, isolbox by the extraction step)" \
 	  || { echo "top-lvs: FAIL, see build/layout/top_lvs.out"; exit 1; }
+
+# the model's wire loads (benches/model/wireloads.inc) from the macro's extraction and the blocks'
+# own (signoff's pex of bosvc_core writes those), outside CI
+wireloads: layout
+	signoff run signoff/bosvc_core.toml --only pex
+	$(PYTHON) -m bosvc.wireloads build/layout/bosvc.extracted.spice build/signoff/bosvc_core/netlists benches/model/wireloads.inc
 
 # a PNG of each drawn cell and of the macro for the docs (doc/layout_CELL.png), outside CI
 png: layout

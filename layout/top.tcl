@@ -260,6 +260,19 @@ proc wire {net layer w x0 y0 x1 y1} {
     lappend ::lines [list $net $layer $w {*}$r]
 }
 
+# VSS strip 1 um wide on metal4 over a metal3 lane from y0 to y1, cut 1.4 um round each metal4
+# crossing at the ys in cuts, joined at the ys in ties to the substrate ring's stack at x = xt
+proc edge_shield {x y0 y1 cuts ties xt} {
+    set lo [expr {$y0 + 0.5}]
+    foreach c [concat [lsort -real $cuts] [expr {$y1 - 0.45 + 0.7}]] {
+        rect m4 [expr {$x - 0.5}] $lo [expr {$x + 0.5}] [expr {$c - 0.7}]
+        set lo [expr {$c + 0.7}]
+    }
+    foreach t $ties {
+        rect m4 [expr {min($x, $xt)}] [expr {$t - 0.3}] [expr {max($x, $xt)}] [expr {$t + 0.3}]
+    }
+}
+
 # floorplan
 # the rppd bank along the bottom sets the width. above it c1 at the left, the ystage under the
 # idac's sinks with the yxmirror and xcr below it, and the ibuffer at the right with the lp
@@ -297,16 +310,20 @@ route VSS 0.6 $bank 22.44 $bank 2
 stack $bank 2 5 7
 
 # tracks
+# x1 and r carry the filter's signal and the replica's; ib3, ib1 and bc follow VDD through their
+# sources' capacitance, so a VSS shield lies between each group
 set ch_x1 151.6
-set ch_ib3 153.2
-set ch_ib1 154.4
-set ch_bc 155.6
-set ch_r 156.8
+set ch_sh1 152.6
+set ch_r 153.6
+set ch_sh2 154.6
+set ch_ib3 155.6
+set ch_ib1 156.6
+set ch_bc 157.6
 set lane_x1 5.0
 set lane_x2 399.0
 set track_vref 27.5
 set lane_bc 198.0
-set lane_r 201.0
+set lane_r 207.0
 set lane_vss 215.0
 set lane_vref 222.0
 set lane_c1 136.0
@@ -351,10 +368,20 @@ stack $vx [expr {$H - 8.5}] 5 7
 # the ystage's VSS into the ibuffer's VSS lane
 up xys VSS 5
 route VSS 0.38 {*}[at xys VSS] $lane_vss [py xys VSS] $lane_vss [py xib VSS]
+# the channel's two shields, down the VSS lane
+route VSS 0.38 60.0 $ch_sh2 $lane_vss $ch_sh2 $lane_vss [py xys VSS]
+wire VSS m4 0.38 60.0 $ch_sh1 $lane_vss $ch_sh1
+stack $lane_vss $ch_sh1 4 5
 
 # X1: R1's left head, up the left edge, the channel, ICX, the mirror's output and the LP follower
-stack {*}[head $bank 12 left] 1 4
-route X1 0.38 {*}[head $bank 12 left] $lane_x1 12 $lane_x1 $ch_x1 [px xyx OUT] $ch_x1 {*}[at xyx OUT]
+# the edge lane on metal3, under the rings' topmetal1 by two more levels (on metal5 it took 3 fF from VDD)
+stack {*}[head $bank 12 left] 1 3
+wire X1 m3 0.38 {*}[head $bank 12 left] $lane_x1 12
+wire X1 m3 0.38 $lane_x1 12 $lane_x1 $ch_x1
+stack $lane_x1 $ch_x1 3 4
+# a VSS strip on metal4 over the lane, open where IIN leaves at the edge, tied to the substrate ring's stacks
+edge_shield $lane_x1 12.0 $ch_x1 {100.0} {40 130} 2
+route X1 0.38 $lane_x1 $ch_x1 [px xyx OUT] $ch_x1 {*}[at xyx OUT]
 up xidac ICX 5
 stack [px xidac ICX] $ch_x1 4 5
 wire X1 m5 0.38 [px xidac ICX] $ch_x1 {*}[at xidac ICX]
@@ -379,12 +406,17 @@ route VREF 0.38 $lane_vref $track_vref $lane_vref [py xib VREF] {*}[at xib VREF]
 stack $lane_vref $track_vref 4 5
 
 # X2: R2's right head, the ibuffer's output and the HP follower's input
-stack {*}[head $bank 20 right] 1 4
+# the edge lane on metal3 as X1's
+stack {*}[head $bank 20 right] 1 3
+wire X2 m3 0.38 {*}[head $bank 20 right] $lane_x2 20
+wire X2 m3 0.38 $lane_x2 20 $lane_x2 [py xzf2 IN]
+stack $lane_x2 [py xzf2 IN] 3 4
+edge_shield $lane_x2 20.0 [py xzf2 IN] [list [py xib X]] {40 130 170} [expr {$W - 2}]
 up xib X 5
 up xzf2 IN 5
-route X2 0.38 {*}[head $bank 20 right] $lane_x2 20 $lane_x2 [py xzf2 IN] {*}[at xzf2 IN]
+route X2 0.38 $lane_x2 [py xzf2 IN] {*}[at xzf2 IN]
 route X2 0.38 {*}[at xib X] $lane_x2 [py xib X]
-stack $lane_x2 [py xib X] 4 5
+stack $lane_x2 [py xib X] 3 4
 name X2 m4 380 [py xib X]
 
 # Y2: c1's bottom plate to the ibuffer's input

@@ -489,3 +489,28 @@ the extracted core).
 - **Extracted LP rejection 1.9 dB below the schematic** (code 15, 4 MHz): about 1.1 dB from M1C's
   drain junction in Y's p-well as drawn (4.8 pm2 against the schematic's 3 pm2), 0.4 dB from D's
   wiring to nets other than VDD. The rows hold with 2.3 dB left.
+
+## Macro (layout/top.tcl)
+- **LP rejection missed on the whole IP's extraction.** The first macro gave rejection_lp -24.1 dB
+  at tt (code 15, 4 MHz; -24.3 ss_cold, -24.0 ff_hot) against -27.0 dB for the same blocks'
+  extractions with the wire loads lumped to VSS. Removing one coupling at a time from the flat
+  netlist (signoff sim psr_band at tt, rerun by hand) put the 3 dB on six capacitances into X1 and
+  R, the replica gate: X1 to IB3 4.3 fF (1.2 um apart over 104 um of the channel under the idac),
+  X1 to VDD 3.8 fF, R to IB1 2.5 fF and R to BC 1.8 fF (channel, and lanes 2.6 um apart over 58 um),
+  with X1 to BC and R to VDD mostly inside the yxmirror and the idac. IB1, IB3 and BC follow VDD
+  through their sources' capacitance. Fix: the channel in two groups (X1 and R; IB3, IB1 and BC)
+  with a VSS shield beside each, R's lane 9 um from BC's, and the edge lanes of X1 and X2 on metal3
+  under a VSS strip (X1 to VDD 2.3 fF, X2 to VDD 3.8 fF, from 5.4). rejection_lp -25.97 dB at tt,
+  -26.1 ss_cold, -25.9 ff_hot; rejection_hp -26.9, -26.3, -27.5 (signoff sim psr_band, extracted
+  macro). What is left of X1 to VDD is mostly R1's head under the VDD ring and the yxmirror's output.
+- **Capacitors on rppd bodies.** Magic names each rppd's body a net of its own and gives it 100 fF
+  and more to the substrate; left in, they float in the operating point and hold nothing the kit's
+  model does not. The extraction step drops the capacitors of nets that reach no device or port
+  (28 in the macro) and prints the count.
+- **Probe names.** Benches ib_loop and transfer probe the ibuffer's inner node g and C1's units,
+  which a flat extraction names by position: g is labelled on its track (xib_g, the name signoff's
+  rewrite of xib.g gives), and the extraction step names C1's four units XC1A to XC1D and the
+  replica capacitor XCR as cells/bosvc.spice does, or stops.
+- **Wire loads.** The estimated wire loads left cells/bosvc.spice: the rows run on the macro's
+  extraction, and the model takes the top level's loads from benches/model/wireloads.inc, written by
+  make wireloads from the macro's and the blocks' extractions.

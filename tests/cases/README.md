@@ -13,3 +13,4 @@ typed in by hand; the tests read each and expect the outcome in the table.
 | `sweep_first_order.txt` | a first-order LP and HP response at 20 points a decade, written by `make_sweep_case.py` | the sweep's known corners |
 | `model_devices.spice` | an extracted subcircuit: two fingers of one device, a dummy, a device of its own | two devices, areas summed |
 | `model_sens.txt` | a sensitivity run: the nominal row and one threshold step on each of those devices | the sigma worked out in the test |
+| `wireloads/` | a macro's extraction, one block's extraction and the top level that places it | each net's load: the macro's capacitance less the block's |
