@@ -625,10 +625,10 @@ Results
 
 Every row of the sign-off, locked and own, with its worst figure over the locked corners (tt: 3.3 V,
 27 C; ss_cold: ss, 3.0 V, -40 C, resistors and capacitors wcs; ff_hot: ff, 3.6 V, 125 C, bcs), or
-over 40 fixed-seed mismatch samples at tt where the row says so. "Extracted" means that the six
-drawn blocks are simulated from their extraction, and R1, R2, C1, XCR and the estimated wire loads
-between the blocks as the schematic top level; "extracted core" in a release 0.3 figure means the
-four blocks drawn then. "Model" is a figure of the model bench. A stretch
+over 40 fixed-seed mismatch samples at tt where the row says so. "Extracted" in a release 0.4
+figure means Magic's flat extraction of the whole macro (every block, R1, R2, C1, XCR and the
+wiring); "extracted core" in a release 0.3 figure means the four blocks drawn then, with the top
+level from the schematic and estimated wire loads. "Model" is a figure of the model bench. A stretch
 row gates nothing. The table is written from the reports of the run it names by
 ``python3 -m bosvc.results``.
 
@@ -689,8 +689,10 @@ cut-off), the mirror's DC curve to X1 and the ibuffer's DC curve to X2, integrat
    * - idac
      - ICY and ICX at codes 1 to 15, their port admittances, and the noise of ICY - ICX at code 15
    * - passives
-     - the admittance of each resistor and capacitor that cells/bosvc.spice places (R1, R2, C1
-       and the wire loads), at the corner; the sense source from the bench host
+     - the admittance of each resistor and capacitor that cells/bosvc.spice places (R1, R2, C1)
+       and of the top level's wire loads (benches/model/wireloads.inc, written by make wireloads
+       from the macro's extraction less the blocks'), at the corner; the sense source from the
+       bench host
    * - sensitivities
      - the offset's figure with a 1 mV threshold step on each device of the idac, the mirror and
        the LP follower in turn
@@ -784,12 +786,12 @@ Drawn blocks
 ------------
 
 ``make layout`` runs ``layout/core.tcl`` in batch Magic and writes the GDS of each of the six
-blocks under ``build/layout/``, then ``layout/extract.tcl`` writes bosvc_ystage's own extracted
-netlist, with each isolated p-well added as the kit's isolbox sized from the drawn nBuLay and on the
-net of its NWell ring (VREF). The devices come from the kit's generators and are placed in rows with
-common-centroid matching and dummies at the row ends. Every row of the sign-off simulates the six
-blocks' extractions; the top level (R1, R2, C1, XCR and the wiring between blocks, with estimated
-wire loads) is simulated from cells/bosvc.spice.
+blocks under ``build/layout/``, then ``layout/top.tcl`` the macro's GDS and LEF, and
+``layout/extract.tcl`` the extracted netlists of bosvc_ystage and of the flat macro, with each
+isolated p-well added as the kit's isolbox sized from the drawn nBuLay and on the net of its NWell
+ring (VREF for the ystage's wells). The devices come from the kit's generators and are placed in rows
+with common-centroid matching and dummies at the row ends. Every row of ``signoff/bosvc.toml``
+simulates the macro's flat extraction; the model's block runs take the blocks' own extractions.
 
 .. list-table:: Drawn blocks (make layout; sizes from the GDS bounding box)
    :header-rows: 1
@@ -835,11 +837,57 @@ refuses bosvc_ystage's isolbox, so ``make ystage-lvs`` stands in (netgen with th
 Magic's extraction; it does not show that each nBuLay is on the net its isolbox line names). The
 other five cells pass signoff's lvs, and all six its drc and pex.
 
-The macro, ``layout/top.tcl`` (``make macro``), places the six blocks with R1, R2 (with dummies), C1
-(four MIM squares, since one MIM may not pass 5625 um2), XCR, supply rings, edge pins and a LEF, in
-404 x 247 um. Its floorplan for the release 0.4 blocks landed last and is built outside CI
-(signoff/pending, bosvc_macro); ``make top-lvs`` matches it against the flattened schematic, and no
-simulated figure here comes from its extraction.
+The macro, ``layout/top.tcl`` (``make layout``), places the six blocks with R1 and R2 (rppd, 2 um
+wide, between dummies), C1 (four 57.74 um MIM squares, since one MIM may not pass 5625 um2, bottom
+plate on Y2), XCR and the wiring in a rectangle of 404 x 247 um (99,788 um2). VSS and VDD run on two
+rings (TopMetal1 sides, TopMetal2 top and bottom; VSS outside), each block tied to the nearest side,
+with a substrate ring under the VSS ring; each port is labelled on metal at the edge, and the script
+writes the LEF abstract (build/layout/bosvc.lef: 11 pins, SIZE 404.000 BY 247.000). Node Y (IIN,
+C1's top plate, M1's source, the ICY sink) is one vertical metal5 line from the idac's ICY onto M1's
+source; the idac's sinks sit over the ystage, and R1 and R2 lie along the bottom edge, 85 um or more
+from the followers' output stages. The channel under the idac carries X1 and R, a VSS shield, then
+IB3, IB1 and BC, with a second shield between the groups (see the design notes, Macro). The script
+prints its margins for the macro: N+ at most 4.71 um from a substrate tie (LU.b: 20 um), and 1.87 um
+beside a metal4 or metal5 line wider than 0.39 um (0.24 um).
+
+Extracted capacitance of the main nodes, each the sum of its capacitors to every other net in
+Magic's flat extraction of the macro (make layout at the release 0.4 macro; C1's 20 pF is a device
+and is not in it):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Node
+     - C (fF)
+     - Of which
+   * - Y (IIN)
+     - 73.3
+     - 22.9 to Y2 beside C1, 19.0 to VSS
+   * - Y2
+     - 177.6
+     - C1's bottom plate to the substrate (123 fF to VSS), 22.9 to IIN
+   * - D
+     - 92.3
+     - 70.8 to VDD, the PMOS mirror's gate and the VDD plane under D
+   * - X1
+     - 79.3
+     - 37.3 to VSS, 2.3 to VDD
+   * - X2
+     - 69.8
+     - 22.2 to VSS, 3.8 to VDD, 4.7 to VHP
+   * - R
+     - 51.3
+     - 34.5 to VSS (the channel's shield), 5.8 to VREF, 2.9 to VDD
+
+Every row of ``signoff/bosvc.toml`` runs on this extraction. signoff's drc and pex pass on the macro
+and its lef item passes on the LEF; its lvs refuses the isolbox as it does bosvc_ystage's, so
+``make top-lvs`` stands in (netgen with the kit's setup against the flattened schematic; a 'tool:'
+row in signoff/pending).
+
+.. figure:: layout_bosvc.png
+
+   The macro bosvc as drawn (make png), 404 x 247 um.
 
 .. figure:: layout_bosvc_ystage.png
 

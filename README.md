@@ -31,6 +31,17 @@ One leaf block a file in `cells/`, and the top `cells/bosvc.spice` with R1, R2, 
 gate's capacitor XCR. Every block is drawn in `layout/core.tcl`, and `layout/top.tcl` places them
 with the passives as the macro.
 
+## Macro
+
+404 x 247 um (99,788 um2), drawn by `layout/top.tcl`: the six blocks, R1 and R2 between dummies
+along the bottom, C1 as four MIM squares, VSS and VDD on rings of TopMetal1 and TopMetal2, a
+substrate ring under VSS's, every port on metal at the edge, and a LEF abstract written by the
+script under `build/layout/`. Extracted capacitance of the main nodes (Magic's flat extraction of
+the macro, make layout; C1 itself is a device and not counted): Y (IIN) 73.3 fF, Y2 177.6 fF (C1's
+bottom plate), D 92.3 fF (70.8 to VDD), X1 79.3 fF, X2 69.8 fF, R 51.3 fF.
+
+![the macro bosvc](doc/layout_bosvc.png)
+
 ## Results
 
 The worst figure of each binding row and of the main own rows over the three locked corners (tt:
@@ -53,10 +64,11 @@ committed. doc/datasheet_results.rst still holds the release 0.3 run.
 ## Sign-off
 `signoff` is the project's sign-off command, and only SIGNOFF PASS is signed off. CI runs
 `signoff run` whole on each configuration in `signoff/`: `bosvc.toml` (kind models: every row of the
-specification and the project's own, on the whole filter with the drawn blocks extracted, and the
-model) and `bosvc_core.toml` (kind analog: drc, lvs and pex of every drawn cell and the macro, the
-macro's LEF, and the core's own corner row). The last line of each is its verdict. SIGNOFF OPEN means
-that all that failed stands in `signoff/pending`, which CI prints, each item with its reason.
+specification and the project's own, on the whole macro's flat extraction, and the model) and
+`bosvc_core.toml` (kind analog: drc, lvs and pex of every drawn cell and the macro, the macro's LEF,
+the core's own corner row and the macro's LP corner). The last line of each is its verdict. SIGNOFF
+OPEN means that all that failed stands in `signoff/pending`, which CI prints, each item with its
+reason.
 
 ## Tools the project needs
 - `signoff`, the sign-off command above.
@@ -82,6 +94,8 @@ that all that failed stands in `signoff/pending`, which CI prints, each item wit
 - `layout/`: `core.tcl` (the Magic script that draws the blocks), `top.tcl` (the macro and its LEF),
   `extract.tcl` (the extracted netlists of bosvc_ystage and of the macro, with their isolated
   p-wells), `extblock.py` (EXTBlock over the rppd), `png.py` and `netcap.py` (reports).
+  `make wireloads` writes the model's wire loads (`benches/model/wireloads.inc`, by
+  `bosvc/wireloads.py`) from the macro's extraction less the blocks'.
 - `benches/`: plain ngspice decks, one a bench, the shared bench sources (`sources.inc`, made of
   `host.inc`, `ip.inc` and `codepins.inc`; `iref.inc` inside the host), and `model/`, the model's
   block runs.
