@@ -87,9 +87,13 @@ def table(configs: list[Path], run: str) -> str:
 
 
 # the README's summary: the binding rows and the main own rows
-SUMMARY = ("lp_corner_top", "corner_ratio", "offset", "lp_zt", "thd", "zf1_pm", "zf2_pm", "power",
-           "noise", "function_typ", "function", "ib_pm", "startup", "model_corner", "hp_thd", "function_vref",
-           "thd_dc15", "thd_dc4", "rejection_lp", "rejection_hp", "lp_out_offset", "hp_out_offset", "core_corner")
+SUMMARY = ("lp_corner_top", "lp_corner_ip", "corner_ratio", "offset", "lp_zt", "thd", "thd_ip", "zf1_pm",
+           "zf2_pm", "power", "noise", "function_typ", "function", "ib_pm", "startup", "model_corner", "hp_thd",
+           "function_vref", "thd_dc15", "thd_dc4", "rejection_lp", "rejection_hp", "lp_out_offset",
+           "hp_out_offset", "core_corner", "top_corner")
+# rows that signoff leaves unmeasured on the macro (a 'tool:' row in signoff/pending), each with the own
+# row that stands in for it
+STAND_IN = {"lp_corner_top": "lp_corner_ip", "thd": "thd_ip"}
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
 
@@ -106,6 +110,11 @@ def summary(configs: list[Path], run: str) -> str:
             if row["about"] not in measured:
                 raise MeasureError(f"{config.stem}: row {row['name']} is not in the table")
             limit, worst, unit, where, status = measured[row["about"]]
+            if not worst and status.startswith("not measured") and row["name"] in STAND_IN:
+                lines.append(f"| {row['name']} | not measured by signoff (see {STAND_IN[row['name']]}) | {limit} "
+                             f"| - | - | {source(row, config)} |")
+                found.add(row["name"])
+                continue
             if not worst:
                 raise MeasureError(f"{config.stem}: row {row['name']} has no figure ({status})")
             kind = ", stretch" if row.get("stretch") else ""

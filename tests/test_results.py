@@ -107,3 +107,15 @@ def test_summary_row_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(results, "SUMMARY", ("lp_corner_top", "power"))
     with pytest.raises(MeasureError):
         results.summary([config], "a run")
+
+
+def test_summary_unmeasured_row(tmp_path, monkeypatch):
+    unmeasured = TABLE.replace("| at least 0.7, at most 1.4 | 1.3377 | MHz | ff_hot | 1.0433 | 1.3377 | met |",
+                               "| at least 0.7, at most 1.4 |  | MHz |  |  |  | not measured: no such cell |")
+    config = setup(tmp_path, monkeypatch, unmeasured)
+    monkeypatch.setattr(results, "SUMMARY", ("lp_corner_top", "model_corner"))
+    text = results.summary([config], "a run")
+    assert "| lp_corner_top | not measured by signoff (see lp_corner_ip) |" in text
+    monkeypatch.setattr(results, "STAND_IN", {})
+    with pytest.raises(MeasureError, match="no figure"):
+        results.summary([config], "a run")
