@@ -176,13 +176,13 @@ at code 1 close to weak inversion, where g_m follows Icon more closely. The 15:1
 moves the corner by more than 6:1. The table gives the LP corner (the -3 dB frequency of VLP - VREF
 against I_in), the HP corner (the lower -3 dB frequency of VHP - VREF, taken below its largest gain)
 and that largest gain over R2. The corner rises with every step of the code, by at least 4.0 % (LP)
-and 3.5 % (HP) at each corner. The LP corner at code 15 over that at code 1 is 6.65 at tt, 6.37 at
-ss_cold and 6.82 at ff_hot. Without mismatch the LP transimpedance at 1 kHz lies at most 0.29 %
-below R1 at every code. With mismatch, row lp_zt reads -1.36 % at worst (mean +-3 sigma, code 1, tt,
+and 3.4 % (HP) at each corner. The LP corner at code 15 over that at code 1 is 6.72 at tt, 6.50 at
+ss_cold and 6.80 at ff_hot. Without mismatch the LP transimpedance at 1 kHz lies at most 0.30 %
+below R1 at every code (make sweep, 2026-12-24, extracted macro). With mismatch, row lp_zt reads -1.36 % at worst (mean +-3 sigma, code 1, tt,
 40 samples, release 0.3 sign-off run, extracted core).
 
-.. list-table:: Corner against code (make datasheet, bench code_sweep at tt, ss_cold and ff_hot,
-   no mismatch, extracted core). Corners in MHz, HP gain as its largest value over R2.
+.. list-table:: Corner against code (make sweep, bench code_sweep at tt, ss_cold and ff_hot,
+   2026-12-24, no mismatch, extracted macro). Corners in MHz, HP gain as its largest value over R2.
    :header-rows: 1
    :widths: 7 10 10 10 10 10 10 11 11 11
 
@@ -197,155 +197,155 @@ below R1 at every code. With mismatch, row lp_zt reads -1.36 % at worst (mean +-
      - HP gain, ss_cold
      - HP gain, ff_hot
    * - 1
-     - 0.181
-     - 0.163
-     - 0.195
-     - 0.173
-     - 0.156
-     - 0.189
-     - 0.929
-     - 0.930
-     - 0.928
-   * - 2
-     - 0.314
-     - 0.280
-     - 0.341
-     - 0.294
-     - 0.260
-     - 0.324
-     - 0.915
-     - 0.915
-     - 0.917
-   * - 3
-     - 0.424
-     - 0.375
-     - 0.462
-     - 0.390
-     - 0.341
-     - 0.432
-     - 0.904
-     - 0.903
-     - 0.908
-   * - 4
-     - 0.519
-     - 0.456
-     - 0.568
-     - 0.470
-     - 0.408
-     - 0.523
-     - 0.895
-     - 0.893
-     - 0.900
-   * - 5
-     - 0.605
-     - 0.530
-     - 0.663
-     - 0.540
-     - 0.467
-     - 0.604
-     - 0.886
-     - 0.884
-     - 0.893
-   * - 6
-     - 0.683
-     - 0.596
-     - 0.749
-     - 0.602
-     - 0.520
-     - 0.676
-     - 0.879
-     - 0.876
-     - 0.887
-   * - 7
-     - 0.755
-     - 0.657
-     - 0.829
-     - 0.659
-     - 0.567
-     - 0.741
-     - 0.872
-     - 0.869
-     - 0.881
-   * - 8
-     - 0.822
-     - 0.715
-     - 0.904
-     - 0.711
-     - 0.611
-     - 0.801
-     - 0.866
-     - 0.862
-     - 0.876
-   * - 9
-     - 0.885
-     - 0.768
-     - 0.974
-     - 0.759
-     - 0.651
-     - 0.857
-     - 0.860
-     - 0.856
-     - 0.871
-   * - 10
-     - 0.945
-     - 0.819
-     - 1.041
-     - 0.804
-     - 0.689
-     - 0.909
-     - 0.854
-     - 0.850
-     - 0.866
-   * - 11
-     - 1.001
-     - 0.867
-     - 1.104
-     - 0.846
-     - 0.724
-     - 0.958
-     - 0.849
-     - 0.845
-     - 0.862
-   * - 12
-     - 1.055
-     - 0.913
-     - 1.165
-     - 0.885
-     - 0.757
-     - 1.003
-     - 0.844
-     - 0.839
-     - 0.857
-   * - 13
-     - 1.106
-     - 0.957
-     - 1.222
+     - 0.177
+     - 0.159
+     - 0.191
+     - 0.170
+     - 0.152
+     - 0.185
+     - 0.925
+     - 0.927
      - 0.923
+   * - 2
+     - 0.307
+     - 0.273
+     - 0.333
+     - 0.289
+     - 0.255
+     - 0.317
+     - 0.912
+     - 0.913
+     - 0.913
+   * - 3
+     - 0.415
+     - 0.367
+     - 0.451
+     - 0.383
+     - 0.336
+     - 0.424
+     - 0.901
+     - 0.901
+     - 0.904
+   * - 4
+     - 0.509
+     - 0.449
+     - 0.555
+     - 0.463
+     - 0.404
+     - 0.515
+     - 0.892
+     - 0.891
+     - 0.897
+   * - 5
+     - 0.594
+     - 0.522
+     - 0.647
+     - 0.533
+     - 0.463
+     - 0.594
+     - 0.884
+     - 0.882
+     - 0.890
+   * - 6
+     - 0.671
+     - 0.588
+     - 0.732
+     - 0.595
+     - 0.516
+     - 0.666
+     - 0.877
+     - 0.875
+     - 0.884
+   * - 7
+     - 0.742
+     - 0.650
+     - 0.811
+     - 0.652
+     - 0.563
+     - 0.730
+     - 0.870
+     - 0.867
+     - 0.879
+   * - 8
+     - 0.809
+     - 0.708
+     - 0.884
+     - 0.704
+     - 0.608
      - 0.789
-     - 1.047
-     - 0.840
-     - 0.834
+     - 0.864
+     - 0.861
+     - 0.874
+   * - 9
+     - 0.871
+     - 0.762
+     - 0.952
+     - 0.752
+     - 0.648
+     - 0.844
+     - 0.858
      - 0.854
+     - 0.869
+   * - 10
+     - 0.931
+     - 0.813
+     - 1.017
+     - 0.796
+     - 0.686
+     - 0.895
+     - 0.853
+     - 0.849
+     - 0.864
+   * - 11
+     - 0.987
+     - 0.861
+     - 1.078
+     - 0.838
+     - 0.722
+     - 0.942
+     - 0.848
+     - 0.843
+     - 0.860
+   * - 12
+     - 1.040
+     - 0.908
+     - 1.136
+     - 0.878
+     - 0.755
+     - 0.987
+     - 0.843
+     - 0.838
+     - 0.856
+   * - 13
+     - 1.091
+     - 0.952
+     - 1.192
+     - 0.916
+     - 0.787
+     - 1.029
+     - 0.838
+     - 0.833
+     - 0.852
    * - 14
-     - 1.155
-     - 1.000
-     - 1.278
-     - 0.959
-     - 0.819
-     - 1.089
-     - 0.835
-     - 0.830
-     - 0.850
+     - 1.140
+     - 0.994
+     - 1.245
+     - 0.951
+     - 0.818
+     - 1.069
+     - 0.834
+     - 0.828
+     - 0.849
    * - 15
-     - 1.203
-     - 1.039
-     - 1.331
-     - 0.993
-     - 0.847
-     - 1.128
-     - 0.831
-     - 0.825
+     - 1.187
+     - 1.035
+     - 1.295
+     - 0.984
      - 0.846
+     - 1.107
+     - 0.830
+     - 0.824
+     - 0.845
 
 The HP gain falls short of 1 by C1/C_t (about 0.93) at the low codes, and further at the high
 codes, where the poles of the HP path come closer to the corner. The HP corner, taken against that
@@ -549,7 +549,7 @@ the time after an input of twice the range, held for 20 us, until both outputs a
 Icon pulls it back through C_t. No limit is set for these times.
 
 .. list-table:: Recovery after twice the class-A range for 20 us (make r8, bench overload at tt,
-   ss_cold and ff_hot, 2026-12-24, no mismatch, extracted core)
+   ss_cold and ff_hot, 2026-12-24, no mismatch, extracted macro)
    :header-rows: 1
    :widths: 15 25 30
 
@@ -558,24 +558,24 @@ Icon pulls it back through C_t. No limit is set for these times.
      - Recovery to 5 mV
    * - 15
      - +10 uA
-     - 0.67 to 0.94 us
+     - 0.69 to 0.95 us
    * - 15
      - -10 uA
-     - 0.60 to 0.74 us
+     - 0.62 to 0.74 us
    * - 4
      - -6.4 uA
-     - 1.13 to 1.27 us
+     - 1.17 to 1.29 us
    * - 4
      - +6.4 uA
-     - 9.2 to 12.6 us
+     - 2.8 to 7.1 us
 
 Code change
 ~~~~~~~~~~~
 
 A change of code retunes Icon and the replica's current together. Both outputs then settle to
-within 5 mV in 1.37 to 1.77 us after a change from code 15 to code 1, and in 0.71 to 0.74 us after a
+within 5 mV in 1.67 to 1.95 us after a change from code 15 to code 1, and in 0.97 to 1.00 us after a
 change from code 1 to code 15 (make r8, bench codestep at tt, ss_cold and ff_hot, 2026-12-24,
-extracted core, with the 2.0 pF on the replica's gate).
+extracted macro, with the 2.0 pF on the replica's gate).
 The bench drives the code pins with 20 ns edges through 1 kOhm.
 
 Supply ripple
