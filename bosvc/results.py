@@ -51,7 +51,10 @@ def source(row: dict, config: Path) -> str:
         return "model"
     drawn, cells = drawn_share(config)
     if config.stem == "bosvc_core":
-        return "extracted, drawn cells alone"
+        return f"extracted, {row['cell']} alone" if "cell" in row else "extracted, drawn cells alone"
+    data = tomllib.loads(config.read_text())
+    if any(c["name"] == "bosvc" and "extracted" in c for c in data.get("cell", [])):
+        return "extracted macro"
     if drawn == cells:
         return "extracted"
     return f"{drawn} of {cells} blocks extracted"
@@ -112,7 +115,7 @@ def summary(configs: list[Path], run: str) -> str:
             limit, worst, unit, where, status = measured[row["about"]]
             if not worst and status.startswith("not measured") and row["name"] in STAND_IN:
                 lines.append(f"| {row['name']} | not measured by signoff (see {STAND_IN[row['name']]}) | {limit} "
-                             f"| - | - | {source(row, config)} |")
+                             "| - | - | - |")
                 found.add(row["name"])
                 continue
             if not worst:

@@ -115,7 +115,7 @@ def test_summary_unmeasured_row(tmp_path, monkeypatch):
     config = setup(tmp_path, monkeypatch, unmeasured)
     monkeypatch.setattr(results, "SUMMARY", ("lp_corner_top", "model_corner"))
     text = results.summary([config], "a run")
-    assert "| lp_corner_top | not measured by signoff (see lp_corner_ip) |" in text
+    assert "| lp_corner_top | not measured by signoff (see lp_corner_ip) | at least 0.7, at most 1.4 | - | - | - |" in text
     monkeypatch.setattr(results, "STAND_IN", {})
     with pytest.raises(MeasureError, match="no figure"):
         results.summary([config], "a run")
