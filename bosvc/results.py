@@ -51,7 +51,7 @@ def source(row: dict, config: Path) -> str:
         return "model"
     drawn, cells = drawn_share(config)
     if config.stem == "bosvc_core":
-        return f"extracted, {row['cell']} alone" if "cell" in row else "extracted, drawn cells alone"
+        return "extracted macro alone" if row.get("cell") == "bosvc" else "extracted, drawn cells alone"
     data = tomllib.loads(config.read_text())
     if any(c["name"] == "bosvc" and "extracted" in c for c in data.get("cell", [])):
         return "extracted macro"

@@ -49,10 +49,38 @@ The worst figure of each binding row and of the main own rows over the three loc
 samples at tt where the row asks for them. The datasheet's results table gives every row.
 
 <!-- results: begin -->
-Not yet written for release 0.4: `python3 -m bosvc.results doc/datasheet_results.rst 'RUN'
-signoff/bosvc.toml signoff/bosvc_core.toml` writes this summary and the datasheet's table from a
-whole `signoff run`, and the run of the release 0.4 circuit had not finished when this text was
-committed. doc/datasheet_results.rst still holds the release 0.3 run.
+<!-- written by python3 -m bosvc.results from the reports of signoff run; edit the generator, not the table -->
+
+| row | worst | limit | margin | where | source |
+|---|---|---|---|---|---|
+| lp_corner_top | not measured by signoff (see lp_corner_ip) | at least 0.7, at most 1.4 | - | - | - |
+| corner_ratio | 6.4974 | at least 6 | 0.497 | ss_cold | extracted macro |
+| offset | 0.17573 uA | at least -1, at most 1 | 0.824 uA | tt, 3sigma of 40 samples | extracted macro |
+| lp_zt | -1.6196 % | at least -3, at most 3 | 1.38 % | tt code=1, 3sigma of 40 samples | extracted macro |
+| thd | not measured by signoff (see thd_ip) | at most 1 | - | - | - |
+| zf1_pm | 78.439 deg | at least 50 | 28.4 deg | ff_hot | extracted macro |
+| zf2_pm | 73.439 deg | at least 50 | 23.4 deg | ff_hot | extracted macro |
+| power | 1.2551 mW | at most 2 | 0.745 mW | tt | extracted macro |
+| noise | 2.8826 pA/rtHz | at most 5 | 2.12 pA/rtHz | ff_hot | extracted macro, stretch |
+| function_typ | 0.0065652 uA | at most 0.5 | 0.493 uA | tt | extracted macro |
+| function | 0.94535 | at least 0.7, at most 1.05 | 0.105 | ff_hot | extracted macro |
+| ib_pm | 60.674 deg | at least 50 | 10.7 deg | ff_hot | extracted macro |
+| startup | 20 us | at most 100 | 80 us | tt | extracted macro |
+| model_corner | 0.45855 % | at most 5 | 4.54 % | tt | model |
+| hp_thd | 1.629 % | at most 3 | 1.37 % | ss_cold | extracted macro |
+| function_vref | 0.99162 | at least 0.7, at most 1.05 | 0.0584 | ff_hot phase=270 vrefrip=0.005 vrip=0.02 | extracted macro |
+| thd_dc15 | 0.79821 % | at most 1 | 0.202 % | ss_cold code=15 ipp=2.5u xdc=0.4 | extracted macro |
+| thd_dc4 | 0.81788 % | at most 1 | 0.182 % | ss_cold code=4 ipp=0.3u xdc=0.4 | extracted macro |
+| rejection_lp | -25.914 dB | at most -25 | 0.914 dB | ff_hot | extracted macro |
+| rejection_hp | -26.333 dB | at most -25 | 1.33 dB | ss_cold | extracted macro |
+| lp_out_offset | -8.7616 mV | at least -50, at most 50 | 41.2 mV | tt, 3sigma of 40 samples | extracted macro |
+| hp_out_offset | -15.706 mV | at least -50, at most 50 | 34.3 mV | tt, 3sigma of 40 samples | extracted macro |
+| lp_corner_ip | 1.2954 MHz | at least 0.7, at most 1.4 | 0.105 MHz | ff_hot | extracted macro |
+| thd_ip | 0.67806 % | at most 1 | 0.322 % | ss_cold | extracted macro |
+| core_corner | 1.3288 MHz | at least 0.7, at most 1.4 | 0.0712 MHz | ff_hot | extracted, drawn cells alone |
+| top_corner | 1.2954 MHz | at least 0.7, at most 1.4 | 0.105 MHz | ff_hot | extracted macro alone |
+
+Run: signoff run of both configurations in make check on a clean clone (.ci/run, 2026-12-24, at the commit "Macro: the channel's signal and bias tracks in two shielded groups"), extracted macro.
 <!-- results: end -->
 
 ## Documents
