@@ -58,9 +58,8 @@ close to 1), C_t is all the capacitance on node Y (C1, the Y port's own C_Y incl
 p-well's junction, and the source's C_src), and Z_Y2 is the input impedance of the regulated
 current buffer. M1's body is on its source, so g_Y carries no g_mb term. The LP path adds the
 poles of X1, of the Y-to-X mirror and of the follower above f_c. The
-ideal transfers with C1 and r_Y alone agree with the transistors' .ac within 0.54 dB (LP) and
-0.68 dB (HP) at codes 15 and 4 (rows transfer_lp and transfer_hp, release 0.3 sign-off run,
-extracted core).
+ideal transfers with C1 and r_Y alone agree with the transistors' .ac within 0.58 dB (LP) and
+0.69 dB (HP) at codes 15 and 4 (rows transfer_lp and transfer_hp, release 0.4 sign-off run, extracted macro).
 
 .. figure:: transfer_tt.png
 
@@ -82,8 +81,8 @@ The top level is ``bosvc VDD VSS VREF IREF IIN D3 D2 D1 D0 VLP VHP``.
      - Description
    * - VDD, VSS
      - supply
-     - Supply of the IP. Its power at code 15 is 1.24 mW (row power, tt, release 0.3 sign-off
-       run, extracted core).
+     - Supply of the IP. Its power at code 15 is 1.26 mW (row power, tt, release 0.4 sign-off
+       run, extracted macro).
    * - VREF
      - in
      - Mid-rail reference and signal ground from the host's buffer. The pin carries
@@ -165,7 +164,7 @@ The code is 8 D3 + 4 D2 + 2 D1 + D0. The control-current mirror bosvc_idac deriv
 Icon = code x IREF/5 from IREF, 1 uA a step at 27 C. Icon follows IREF's PTAT slope, so that g_Y
 and the corner stay nearly constant over temperature. It sinks Icon at ICY and at ICX, and
 sources and sinks Icon/4 at ICR and ICB. Over codes 1 to 15 these currents lie within 1.13 % of
-code x IREF/5 (row idac_code, worst at ss_cold, release 0.3 sign-off run, extracted core). The code
+code x IREF/5 (row idac_code, worst at ss_cold, release 0.4 sign-off run, extracted macro). The code
 pins are meant to be static. A change of code is described under Code change.
 
 Corner against code
@@ -178,8 +177,8 @@ against I_in), the HP corner (the lower -3 dB frequency of VHP - VREF, taken bel
 and that largest gain over R2. The corner rises with every step of the code, by at least 4.0 % (LP)
 and 3.4 % (HP) at each corner. The LP corner at code 15 over that at code 1 is 6.72 at tt, 6.50 at
 ss_cold and 6.80 at ff_hot. Without mismatch the LP transimpedance at 1 kHz lies at most 0.30 %
-below R1 at every code (make sweep, 2026-12-24, extracted macro). With mismatch, row lp_zt reads -1.36 % at worst (mean +-3 sigma, code 1, tt,
-40 samples, release 0.3 sign-off run, extracted core).
+below R1 at every code (make sweep, 2026-12-24, extracted macro). With mismatch, row lp_zt reads -1.62 % at worst (mean +-3 sigma, code 1, tt,
+40 samples, release 0.4 sign-off run, extracted macro).
 
 .. list-table:: Corner against code (make sweep, bench code_sweep at tt, ss_cold and ff_hot,
    2026-12-24, no mismatch, extracted macro). Corners in MHz, HP gain as its largest value over R2.
@@ -451,22 +450,27 @@ Outputs around VREF
 Both outputs rest on VREF. Below the corner VLP - VREF = -R1 I_in, so a current into IIN moves VLP
 below VREF. X1 and X2 swing VREF +-0.25 V, which over 50 kOhm bounds the input to 5 uA at the high
 codes. The
-input-referred offset is +0.165 uA (mean +-3 sigma, code 15, tt, 40 fixed-seed mismatch samples,
-release 0.3 sign-off run, extracted core), untrimmed. At the edge of the range (+-5 uA at 2 MHz,
-code 15) the HP THD is at most 1.57 %, and 0.77 % for 5 uA peak-to-peak (bench hp_thd, three
-corners, release 0.3 sign-off run, extracted core).
+input-referred offset is +0.176 uA (mean +-3 sigma, code 15, tt, 40 fixed-seed mismatch samples,
+release 0.4 sign-off run, extracted macro), untrimmed. At the edge of the range (+-5 uA at 2 MHz,
+code 15) the HP THD is at most 1.63 % (row hp_thd, three corners, release 0.4 sign-off run, extracted macro).
 
 .. figure:: buck_tt.png
 
    Both outputs on a buck's sensed current at code 4: 1 uA DC and a 2 uA peak-to-peak triangle at
    2 MHz (make buck, tt, extracted core).
 
+With no input each output rests on VREF within its DC offset: VLP - VREF reads -8.8 to +8.0 mV and
+VHP - VREF -15.7 to +14.1 mV (mean +-3 sigma, code 15, tt, 40 fixed-seed mismatch samples; rows
+lp_out_offset and hp_out_offset, release 0.4 sign-off run, extracted macro). Against the outputs'
++-0.25 V swing around VREF that is at most 3.5 % (VLP) and 6.3 % (VHP) of the swing; the rows hold
+it within a fifth (50 mV).
+
 Loads
 ~~~~~
 
 Each output is a unity follower with its output stage referred to VSS. The phase margin
-into 10 pF is at least 79.1 deg for VLP and 75.2 deg for VHP (rows zf1_pm and zf2_pm, worst at
-ff_hot, release 0.3 sign-off run, extracted core). No resistive or DC load is rated. The LP corner
+into 10 pF is at least 78.4 deg for VLP and 73.4 deg for VHP (rows zf1_pm and zf2_pm, worst at
+ff_hot, release 0.4 sign-off run, extracted macro). No resistive or DC load is rated. The LP corner
 figures include the 10 pF loads.
 
 Special cases
@@ -477,7 +481,7 @@ Code 0
 
 A transistor NOR3 of D3, D2 and D1 inside bosvc_idac switches in the unit branch a second time
 when those three pins are low. Code 0 therefore gives the currents of code 1, within 0.006 % (row
-idac_clamp, release 0.3 sign-off run, extracted core), and the filter never runs with its Y port
+idac_clamp, release 0.4 sign-off run, extracted macro), and the filter never runs with its Y port
 unbiased.
 
 DC share of the input
@@ -485,9 +489,8 @@ DC share of the input
 
 M1 carries Icon - I_dc, so the DC part of the sensed current retunes the corner. A positive DC
 share x = I_dc/Icon(code) lowers the corner and raises the ratio of codes 15 and 1 (both codes at
-the same share). At the ends of the rated share the corner rows read 0.768 to 1.369 MHz and a
-ratio of at least 6.29 (rows lp_corner_top_dc and corner_ratio_dc, release 0.3 sign-off run,
-extracted core). Beyond the class-A range the input can cut M1 off (see Overload and recovery).
+the same share). At the ends of the rated share the corner rows read 0.761 to 1.333 MHz and a
+ratio of at least 6.43 (rows lp_corner_top_dc and corner_ratio_dc, release 0.4 sign-off run, extracted macro). Beyond the class-A range the input can cut M1 off (see Overload and recovery).
 
 .. list-table:: LP corner at code 15 and ratio of codes 15 and 1 against the DC share
    (signoff sim lp_dc at tt, ss_cold and ff_hot with xdc set, 2026-12-24, extracted core)
@@ -594,8 +597,42 @@ themselves reject -64 to -68 dB.
 
 The rows rejection_lp and rejection_hp hold each output's rejection at 0.5, 1, 2 and 4 MHz, codes 4
 and 15, with no input and a clean VREF, at most -25 dB at every corner. The stretch rows
-supply_rejection_lp and _hp print the same figures against -30 dB. The worst figures are in the
-results table. With the buck's current, 20 mV (peak) of ripple at 2 MHz at four phases keeps hp_gain
+supply_rejection_lp and _hp print the same figures against -30 dB and are missed at 4 MHz. On the
+macro the wiring between blocks took about 1 dB from the LP figure at code 15 and 4 MHz even after
+the channel's shields (design notes, Macro).
+
+.. list-table:: Supply rejection against frequency: each output over the VDD pin's ripple, worst of
+   tt, ss_cold and ff_hot, no input, clean VREF (bench psr_band, release 0.4 sign-off run,
+   extracted macro). In dB.
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Output, code
+     - 0.5 MHz
+     - 1 MHz
+     - 2 MHz
+     - 4 MHz
+   * - VLP - VREF, code 4
+     - -33.8
+     - -32.5
+     - -31.4
+     - -30.1
+   * - VLP - VREF, code 15
+     - -33.4
+     - -30.7
+     - -27.5
+     - -25.9
+   * - VHP - VREF, code 4
+     - -34.2
+     - -38.8
+     - -36.5
+     - -26.3
+   * - VHP - VREF, code 15
+     - -32.0
+     - -31.6
+     - -39.4
+     - -27.6
+ With the buck's current, 20 mV (peak) of ripple at 2 MHz at four phases keeps hp_gain
 within the function limits (rows function_ripple and function_ripple_lp), and 50 mV is printed by
 function_ripple50.
 
@@ -948,9 +985,9 @@ its Figure 5) in the following points.
        and its replica differ. M1 and M2
        are each placed in an isolated p-well (the kit's isolbox, its n-type ring and buried layer
        on VDD) with the body on its own source, so that r_Y = 1/(g_m1 + g_ds1). Row ystage_body
-       holds g_Y over four times the replica's conductance within 0.989 to 1.001, and the planted
-       fault with M1's p-well on VSS reads 1.22 to 1.24 (release 0.3 sign-off run, extracted
-       core). The p-well's junction adds to C_Y.
+       holds g_Y over four times the replica's conductance within 0.982 to 0.990, and the planted
+       fault with M1's p-well on VSS reads 1.22 to 1.23 (release 0.4 sign-off run, extracted
+       macro). The p-well's junction adds to C_Y.
    * - Fixed HP gain
      - The published second conveyor tunes its current gain K by a control voltage. bosvc's
        current buffer has a fixed unity mirror, since R2 sets the HP gain and the ripple monitor
