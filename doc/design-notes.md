@@ -514,3 +514,11 @@ the extracted core).
 - **Wire loads.** The estimated wire loads left cells/bosvc.spice: the rows run on the macro's
   extraction, and the model takes the top level's loads from benches/model/wireloads.inc, written by
   make wireloads from the macro's and the blocks' extractions.
+- **LP corner lower on the macro.** On the whole IP's extraction the code-15 corner at ff_hot reads
+  1.295 MHz (row top_corner) against 1.329 MHz on the drawn core alone (row core_corner), and the
+  upper ends of rows lp_corner_top_dc and lp_corner_src_min moved from 1.369 and 1.370 MHz (release
+  0.3 run) to 1.333 and 1.334 MHz, more than their margins then (0.031 and 0.030 MHz). Cause: the
+  top level's wiring on Y and Y2 (IIN 73 fF and Y2 178 fF in all, C1's bottom plate among them)
+  adds to C_t. No fix: the move is toward the band's centre; the lower ends hold at 0.761 MHz
+  (lp_corner_top_dc, ss_cold, x = 0.4) and 0.718 MHz (lp_corner_src_max, 2.5 pF source), release
+  0.4 sign-off run.
