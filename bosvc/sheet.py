@@ -101,10 +101,11 @@ def corners(out: Path, models: dict, doc: Path) -> dict:
 
 
 def _transistor_thd(out: Path) -> list[tuple[str, int, float, float]]:
-    """(corner, code, uApp, %) of each thd_code run of make datasheet; every run must give its figure."""
+    """(corner, code, uApp, %) of each thd_code run of make datasheet with no DC share (the rows'
+    xdc runs, whose folders name their xdc, are left out); every run must give its figure."""
     points = []
     root = out / "thd" / "spec" / "thd_code"
-    folders = sorted(root.glob("*")) if root.is_dir() else []
+    folders = sorted(f for f in root.glob("*") if "_xdc_" not in f.name) if root.is_dir() else []
     if not folders:
         raise MeasureError(f"{root}: no thd_code runs")
     for folder in folders:
