@@ -149,4 +149,5 @@ covers it. Results are in the datasheet.
        stack (design notes, five attempts)
      - bench psr_band (0.5, 1, 2 and 4 MHz, codes 4 and 15): own rows rejection_lp and
        rejection_hp (at most -25 dB), stretch rows supply_rejection_lp and _hp (-30 dB) over the
-       same band, every corner
+       same band, every corner; make crossings reads -24.7 dB at ss hot on the macro, listed in
+       signoff/pending

@@ -83,6 +83,12 @@ samples at tt where the row asks for them. The datasheet's results table gives e
 Run: signoff run of both configurations in make check on a clean clone (.ci/run, 2026-12-24, at the commit "Macro: the channel's signal and bias tracks in two shielded groups"), extracted macro.
 <!-- results: end -->
 
+Outside CI, `make crossings` on the macro's extraction (2026-12-24, five crossing corners, no
+mismatch) held every row except three at 3.0 V and 125 C: ystage_body 0.952 (at least 0.97),
+rejection_lp -24.71 dB and rejection_hp -24.46 dB (at most -25) and lp_corner_src_max 0.694 MHz
+(at least 0.7), all at ss hot. They stand in `signoff/pending` with their cause (M1's drain
+headroom), and the datasheet's Verification outside CI gives the least margins.
+
 ## Documents
 - `doc/datasheet.rst`: the design, ports, rated conditions, every row's result with its run and
   source, the model against the transistors, the drawn blocks and macro, and the port note.

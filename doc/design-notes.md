@@ -522,3 +522,22 @@ the extracted core).
   adds to C_t. No fix: the move is toward the band's centre; the lower ends hold at 0.761 MHz
   (lp_corner_top_dc, ss_cold, x = 0.4) and 0.718 MHz (lp_corner_src_max, 2.5 pF source), release
   0.4 sign-off run.
+
+## Crossings on the macro (make crossings, release 0.4)
+- **Three rows missed at the 3.0 V, 125 C crossings.** make crossings on the whole IP's extraction
+  (2026-12-24; five crossing corners, no mismatch) held every row but these (the release 0.3 run
+  on the extracted core held them all):
+  - ystage_body 0.952 at ss hot and 0.965 at ff hot 3.0 V (limit 0.97; 0.982 at ff_hot);
+  - rejection_lp -24.71 dB and rejection_hp -24.46 dB at ss hot, code 15, 4 MHz (limit -25;
+    -25.91 and -26.33 dB at the locked corners);
+  - lp_corner_src_max 0.694 MHz at ss hot with the 2.5 pF source and x = +0.4 (limit 0.7; 0.718 at
+    ss_cold).
+  Cause of the first and third: M1's drain headroom. An operating point of the ystage bench's deck
+  at ss hot (rerun by hand) puts dm 0.200 V above Y and D 0.263 V above dm: VDD - D is the mirror
+  diode's 1.05 V, and Y sits on VREF = VDD/2, so at 3.0 V D - Y is 0.46 V for M1 and M1C together.
+  At 125 C M1, at an inversion coefficient near 4, needs about 0.24 V, so it leaves saturation, its
+  g_m falls and g_Y with it (the corner about 3 % lower). At ff cold dm - Y is 0.280 V, at ff hot
+  3.0 V 0.215 V. The rejection miss comes at the same crossing; that it has the same cause is likely
+  but not shown. No fix in release 0.4: each change redraws bosvc_ystage and reruns every figure.
+  Next step: about 50 mV more for M1 out of M1C's share (M1C's Vgs lower, or XMB's higher), which
+  M1C's 0.26 V in weak inversion allows. Listed in signoff/pending under crossings.
