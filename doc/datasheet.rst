@@ -63,9 +63,10 @@ ideal transfers with C1 and r_Y alone agree with the transistors' .ac within 0.5
 
 .. figure:: transfer_tt.png
 
-   Both outputs at codes 15 and 4 against the ideal transfers (make transfer, tt, extracted core).
-   The LP corner at code 15 lies 11 % below the ideal one because of C_Y, C_src, Z_Y2 and the
-   poles of the LP path.
+   Both outputs at codes 15 and 4 against the ideal transfers (make transfer, tt, 2026-12-24,
+   extracted macro).
+   The LP corner at code 15 (1.185 MHz) lies 12 % below the ideal one (1.343 MHz) because of C_Y,
+   C_src, Z_Y2 and the poles of the LP path.
 
 Ports
 -----
@@ -355,12 +356,14 @@ Input amplitude per code
 
 The Y port is class A, and its r_Y moves with the signal current. Through C_t this bends the LP
 output, and the distortion grows with I/Icon and with f/f_c, both of which grow as the code falls.
-The rated peak-to-peak amplitude gives at most 1 % LP THD at 100 kHz at every corner. It is about
-70 % of the amplitude that gives 1 % at ss_cold, the worst corner. A code between two columns takes
+The rated peak-to-peak amplitude gives at most 1 % LP THD at 100 kHz at every corner. It is 68 to
+77 % of the amplitude that gives 1 % at ss_cold, the worst corner. A code between two columns takes
 the rating of the column to its left.
 
-.. list-table:: Rated input amplitude at 100 kHz (signoff sim thd at each code and corner,
-   extracted core; row thd_code4 holds code 4 at 0.6 uA, 0.35 to 0.69 %)
+.. list-table:: Rated input amplitude at 100 kHz (signoff sim thd at each code's rated amplitude at
+   tt, ss_cold and ff_hot, and at ss_cold at 1/0.7 of it, 2026-12-24, extracted macro; the 1 %
+   amplitude interpolated on log scales between those two points; at tt THD at the rating is at
+   most 0.57 % and at ff_hot 0.43 %; row thd_code4 holds code 4 at 0.6 uA, 0.36 to 0.71 %)
    :header-rows: 1
    :widths: 28 9 9 9 9 9 9 9 9
 
@@ -383,23 +386,23 @@ the rating of the column to its left.
      - 3
      - 5
    * - For 1 % at ss_cold
-     - 0.110
-     - 0.288
-     - 0.545
-     - 0.867
-     - 1.68
-     - 2.68
-     - 4.48
-     - 7.38
+     - 0.109
+     - 0.281
+     - 0.529
+     - 0.841
+     - 1.63
+     - 2.61
+     - 4.38
+     - 7.22
    * - THD at rated, ss_cold (%)
      - 0.73
-     - 0.69
-     - 0.73
-     - 0.69
      - 0.71
-     - 0.74
-     - 0.66
-     - 0.66
+     - 0.76
+     - 0.71
+     - 0.73
+     - 0.76
+     - 0.67
+     - 0.68
 
 THD grows nearly in proportion to the amplitude and to the frequency below the corner. The model
 gives THD against code, amplitude and frequency (see Model and its figure).
@@ -411,8 +414,8 @@ rows thd_dc15 (2.5 uA at code 15) and thd_dc4 (0.3 uA at code 4) hold two column
 the share at every corner.
 
 .. list-table:: Rated input amplitude at 100 kHz with a DC share of -0.05 to +0.4 (the model's
-   harmonics with the DC share, model bench of the schematic of the release 0.4 ystage, idac and
-   ibuffer with the other blocks extracted, 2026-12-24)
+   harmonics with the DC share, make datasheet, 2026-12-24, model from the extracted macro's
+   blocks)
    :header-rows: 1
    :widths: 28 9 9 9 9 9 9 9 9
 
@@ -435,14 +438,14 @@ the share at every corner.
      - 1.4
      - 2.5
    * - For 1 % at ss_cold, x = +0.4 (model)
-     - 0.069
-     - 0.145
-     - 0.255
-     - 0.395
-     - 0.756
+     - 0.07
+     - 0.14
+     - 0.25
+     - 0.40
+     - 0.76
      - 1.22
-     - 2.07
-     - 3.45
+     - 2.06
+     - 3.43
 
 Outputs around VREF
 ~~~~~~~~~~~~~~~~~~~
@@ -457,7 +460,7 @@ code 15) the HP THD is at most 1.63 % (row hp_thd, three corners, release 0.4 si
 .. figure:: buck_tt.png
 
    Both outputs on a buck's sensed current at code 4: 1 uA DC and a 2 uA peak-to-peak triangle at
-   2 MHz (make buck, tt, extracted core).
+   2 MHz (make buck, tt, 2026-12-24, extracted macro).
 
 With no input each output rests on VREF within its DC offset: VLP - VREF reads -8.8 to +8.0 mV and
 VHP - VREF -15.7 to +14.1 mV (mean +-3 sigma, code 15, tt, 40 fixed-seed mismatch samples; rows
@@ -493,7 +496,7 @@ the same share). At the ends of the rated share the corner rows read 0.761 to 1.
 ratio of at least 6.43 (rows lp_corner_top_dc and corner_ratio_dc, release 0.4 sign-off run, extracted macro). Beyond the class-A range the input can cut M1 off (see Overload and recovery).
 
 .. list-table:: LP corner at code 15 and ratio of codes 15 and 1 against the DC share
-   (signoff sim lp_dc at tt, ss_cold and ff_hot with xdc set, 2026-12-24, extracted core)
+   (signoff sim lp_dc at tt, ss_cold and ff_hot with xdc set, 2026-12-24, extracted macro)
    :header-rows: 1
    :widths: 28 9 9 9 9 9 9 9 9
 
@@ -507,41 +510,41 @@ ratio of at least 6.43 (rows lp_corner_top_dc and corner_ratio_dc, release 0.4 s
      - +0.4
      - +0.5
    * - LP corner at tt (MHz)
-     - 1.27
-     - 1.24
-     - 1.20
-     - 1.13
-     - 1.06
-     - 0.97
-     - 0.89
-     - 0.79
-   * - at ss_cold (MHz)
-     - 1.10
-     - 1.07
+     - 1.25
+     - 1.22
+     - 1.19
+     - 1.12
      - 1.04
-     - 0.98
+     - 0.96
+     - 0.87
+     - 0.77
+   * - at ss_cold (MHz)
+     - 1.09
+     - 1.06
+     - 1.03
+     - 0.97
      - 0.91
      - 0.84
-     - 0.77
-     - 0.69
+     - 0.76
+     - 0.68
    * - at ff_hot (MHz)
-     - 1.41
      - 1.37
      - 1.33
-     - 1.25
-     - 1.17
-     - 1.07
-     - 0.97
-     - 0.87
+     - 1.30
+     - 1.22
+     - 1.13
+     - 1.04
+     - 0.95
+     - 0.84
    * - ratio, worst corner
-     - 6.22
-     - 6.29
-     - 6.37
-     - 6.53
-     - 6.71
-     - 6.94
-     - 7.19
-     - 7.52
+     - 6.36
+     - 6.43
+     - 6.50
+     - 6.66
+     - 6.84
+     - 7.05
+     - 7.30
+     - 7.61
 
 Overload and recovery
 ~~~~~~~~~~~~~~~~~~~~~
@@ -643,11 +646,10 @@ capacitance to VSS draws that ripple through C1 into X2. An output reference tha
 do would not cancel the larger part, so VREF's ripple is rated at most 5 mV (peak) from 0.5 to 4 MHz.
 The rows function_vref and function_vref_lp run the buck's function with 20 mV on VDD and the rated
 5 mV on VREF at four phases; function_vref50 prints the 50 mV case. Bench psr_band also prints
-VREF's share on each output at each frequency. It grows with frequency: at 2 MHz it is -6 to -9 dB
-on VHP and -9 to -17 dB on VLP, and at 4 MHz -1 to -4 dB on VLP and up to +3 dB on VHP at code 15, so
-at the rating up to about 7 mV of VREF's 4 MHz ripple stands on VHP - VREF (signoff sim psr_band,
-three corners, the release 0.4 circuit with the changed ystage, idac and ibuffer on their schematic,
-2026-12-24).
+VREF's share on each output at each frequency. It grows with frequency: at 2 MHz it is -2 to -8 dB
+on VHP and -8 to -16 dB on VLP, and at 4 MHz -1 to -3 dB on VLP and up to +3.6 dB on VHP at code 15,
+so at the rating up to about 7.6 mV of VREF's 4 MHz ripple stands on VHP - VREF (signoff sim
+psr_band, tt, ss_cold and ff_hot, 2026-12-24, extracted macro).
 
 Logic
 -----
@@ -736,8 +738,9 @@ cut-off), the mirror's DC curve to X1 and the ibuffer's DC curve to X2, integrat
    * - filter
      - the lp_ac deck at codes 15 and 1: the transistors' corners
 
-.. list-table:: Model against transistors (release 0.3 sign-off run: the model bench and the lp_ac,
-   offset, noise and thd benches of the same run; offset at tt)
+.. list-table:: Model against transistors (make datasheet, 2026-12-24: the model bench, whose
+   transistor corners come from its lp_ac deck, the thd_code and offset runs at tt; noise at ss_cold
+   and ff_hot and THD at ff_hot from signoff sim noise and thd the same day; extracted macro)
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -746,33 +749,33 @@ cut-off), the mirror's DC curve to X1 and the ibuffer's DC curve to X2, integrat
      - ss_cold
      - ff_hot
    * - LP corner, code 15, model / transistors (MHz)
-     - 1.205 / 1.203
-     - 1.041 / 1.039
-     - 1.333 / 1.331
+     - 1.186 / 1.191
+     - 1.035 / 1.038
+     - 1.297 / 1.300
    * - LP corner, code 1, model / transistors (MHz)
-     - 0.181 / 0.181
-     - 0.164 / 0.163
-     - 0.196 / 0.195
+     - 0.176 / 0.177
+     - 0.160 / 0.160
+     - 0.191 / 0.191
    * - noise at 100 kHz, code 15, model / .noise (pA/rtHz)
-     - 2.48 / 2.49
+     - 2.47 / 2.49
      - 2.15 / 2.16
-     - 2.87 / 2.89
+     - 2.87 / 2.88
    * - LP THD, 5 uA peak-to-peak, code 15, model / transistors (%)
-     - 0.41 / 0.45
-     - 0.60 / 0.66
-     - 0.28 / 0.31
+     - 0.42 / 0.46
+     - 0.62 / 0.68
+     - 0.28 / 0.32
    * - offset at code 15, model mean and sigma / 40 samples (uA)
-     - +0.006, 0.053 / +0.006, 0.053
+     - +0.006, 0.053 / +0.007, 0.056
      -
      -
 
-The model's corner agrees with the transistors within 0.21 % at code 15 and within 0.43 % at code
-1. Its offset sigma lies within 1 % of the 40 samples' and its noise within 0.6 % of .noise. They
-are compared here and not tuned to each other. A 40-sample sigma is itself uncertain by about
-11 %: the release 0.2 run, whose draws fell on the devices in another order, read 0.059 uA against
-the model's 0.053 uA. Its THD reads 7 to
-10 % low: the 1 % amplitude at code 4 is 0.93 uA peak-to-peak at ss_cold by the model against
-0.87 uA on transistors. The model leaves out:
+The model's corner agrees with the transistors within 0.46 % at code 15 and within 0.47 % at code
+1 (row model_corner, 0.46 % at tt). Its offset sigma lies within 6 % of the 40 samples' and its
+noise within 0.6 % of .noise. They are compared here and not tuned to each other. A 40-sample sigma
+is itself uncertain by about 11 %: the release 0.2 run, whose draws fell on the devices in another
+order, read 0.059 uA against the model's 0.053 uA. Its THD reads 9 to 12 % low: the 1 % amplitude at
+code 4 is 0.90 uA peak-to-peak at ss_cold by the model against 0.84 uA on transistors. The model
+leaves out:
 
 - ICR's noise, which reaches the input scaled by the magnitude of Y_ext over g_Y, under a tenth of
   its own
@@ -781,43 +784,46 @@ the model's 0.053 uA. Its THD reads 7 to
 - the mismatch of the ibuffer and the HP follower, which does not reach VLP
 - the 2.0 pF on the replica's gate R, which the transistors' corner carries (0.4 % lower at code 15)
 
-Across temperature at tt and 3.3 V the model gives an LP corner at code 15 of 1.180, 1.205, 1.188
-and 1.165 MHz at -40, 27, 85 and 125 C, and 0.182 to 0.175 MHz at code 1, with model_corner's figure
-at most 0.42 % at each of those temperatures (make datasheet). The PTAT control current holds the
-corner within 3.5 % over the range.
+Across temperature at tt and 3.3 V the model gives an LP corner at code 15 of 1.167, 1.186, 1.158
+and 1.127 MHz at -40, 27, 85 and 125 C, and 0.176 to 0.171 MHz at code 1, with model_corner's figure
+at most 0.64 % at each of those temperatures (make datasheet, 2026-12-24, extracted macro). The
+PTAT control current holds the corner within 5 % over the range.
 
-The planted fault ystage_body_vss (M1's p-well on VSS) moves the model's g_Y over 4 g_R from 0.976
-to 1.200 at tt (row model_body, 0.95 to 1.10, fails), while model_corner still holds, since the
-model follows the transistors.
+The planted fault ystage_body_vss (M1's p-well on VSS) moves the model's g_Y over 4 g_R from 0.969
+to 1.197 at tt (row model_body, 0.95 to 1.10, fails at every corner, 1.19 to 1.21; signoff run
+--only faults, 2026-12-24, extracted macro), while model_corner still holds, since the model
+follows the transistors.
 
 .. figure:: datasheet_corner.png
 
    LP corner against code at each corner: the model (lines) and the transistors (points), make
-   datasheet, extracted core.
+   datasheet, 2026-12-24, extracted macro.
 
 .. figure:: datasheet_thd.png
 
    LP THD against input amplitude at 100 kHz for codes 1, 2, 4, 8 and 15: the model at ss_cold
-   (solid) and tt (dotted), transistor points, make datasheet.
+   (solid) and tt (dotted), transistor points with no DC share, make datasheet, 2026-12-24,
+   extracted macro.
 
 .. figure:: datasheet_response.png
 
    LP and HP responses at codes 1, 4, 8 and 15 at tt: the model (lines) and the transistors' code
-   sweep (points), make datasheet.
+   sweep (points), make datasheet, 2026-12-24, extracted macro.
 
 .. figure:: datasheet_noise.png
 
    Input-referred noise at code 15 and tt: the model's total and its largest terms, and .noise of
-   the whole filter, make datasheet.
+   the whole filter, make datasheet, 2026-12-24, extracted macro.
 
 .. figure:: datasheet_offset.png
 
    Offset at code 15 and tt: the 40 fixed-seed mismatch samples on transistors and the model's
-   mean and sigma, make datasheet.
+   mean and sigma, make datasheet, 2026-12-24, extracted macro.
 
 .. figure:: datasheet_temperature.png
 
-   LP corner against temperature at tt and 3.3 V, model, make datasheet.
+   LP corner against temperature at tt and 3.3 V, model from the extracted macro's blocks, make
+   datasheet, 2026-12-24.
 
 Drawn blocks
 ------------
@@ -935,13 +941,22 @@ Verification outside CI
 
 ``make crossings`` runs every bench that a row uses, without mismatch, at five more corners: ss hot
 (3.0 V, 125 C, wcs), ff cold (3.6 V, -40 C, bcs), ff hot at 3.0 V (bcs), and passives against
-transistors (ss, 3.0 V, -40 C with bcs passives; ff, 3.6 V, 125 C with wcs passives). In its
-release 0.3 run (2026-12-24, extracted core) every row that it runs held there, the stretch rows
-included (the mismatch rows offset and lp_zt are not run there). The
-least margins were lp_corner_top_dc at 1.385 MHz and lp_corner_src_min at 1.386 MHz at ff cold
-(x = -0.05, limit 1.4), lp_corner_src_max at 0.718 MHz at ss hot (limit 0.7), hp_thd at 2.41 % at
-ff cold, corner_ratio_src at 6.36 with fast passives, ib_pm at 61.3 deg at ff cold and power at
-1.80 mW at ff with slow passives (the row holds at tt). Supply rejection read -35.9 dB at worst.
+transistors (ss, 3.0 V, -40 C with bcs passives; ff, 3.6 V, 125 C with wcs passives). Its run on
+the whole IP's extraction (2026-12-24, extracted macro; the mismatch rows offset and lp_zt are not
+run there) held every row but three, all at 3.0 V and 125 C:
+
+- ystage_body 0.952 at ss hot and 0.965 at ff hot 3.0 V (at least 0.97)
+- rejection_lp -24.71 dB and rejection_hp -24.46 dB at ss hot, code 15, 4 MHz (at most -25)
+- lp_corner_src_max 0.694 MHz at ss hot, 2.5 pF source, x = +0.4 (at least 0.7)
+
+At ss hot M1 has 0.20 V of drain headroom and leaves saturation, which lowers g_Y (design notes,
+Crossings on the macro; that the rejection miss has the same cause is not shown). The three stand
+in signoff/pending. The release 0.3 run on the extracted core held every row at the
+crossings. Of the rows met, the least margins were lp_corner_top_dc at 1.371 MHz and
+lp_corner_src_min at 1.371 MHz at ff cold (x = -0.05, limit 1.4), corner_ratio_src at 6.29 and
+corner_ratio_dc at 6.31 at ss hot, hp_thd at 2.45 % and ib_pm at 59.8 deg at ff cold, thd_dc4 at
+0.73 % with fast passives, and power at 1.82 mW with slow passives (the row holds at tt). The
+stretch supply rejection read -24.5 to -26.3 dB, missed as at the locked corners.
 
 Port note
 ---------
@@ -984,7 +999,7 @@ its Figure 5) in the following points.
        design review's estimate), which lifts the corner above 1.4 MHz at ff_hot and makes M1
        and its replica differ. M1 and M2
        are each placed in an isolated p-well (the kit's isolbox, its n-type ring and buried layer
-       on VDD) with the body on its own source, so that r_Y = 1/(g_m1 + g_ds1). Row ystage_body
+       on VREF) with the body on its own source, so that r_Y = 1/(g_m1 + g_ds1). Row ystage_body
        holds g_Y over four times the replica's conductance within 0.982 to 0.990, and the planted
        fault with M1's p-well on VSS reads 1.22 to 1.23 (release 0.4 sign-off run, extracted
        macro). The p-well's junction adds to C_Y.
@@ -1004,10 +1019,12 @@ its Figure 5) in the following points.
 Records
 -------
 
-Every figure in this datasheet names the run that made it and its source: "extracted" and
-"extracted core" as under Results, "schematic" for a block bench or a block simulated from its
-schematic, "model" for the model. Figures named "release 0.3" come from that release's circuit and
-were not rerun with the release 0.4 blocks unless the text says so.
+Every figure in this datasheet names the run that made it and its source: "extracted macro" for the
+whole IP's flat extraction, "extracted core" for a release 0.3 figure on the blocks drawn then with
+estimated top-level wire loads, "schematic" for a block bench or a block simulated from its
+schematic, "model" for the model (its block runs on the extracted blocks). Figures named "release
+0.3" come from that release's circuit and were not rerun with the release 0.4 blocks unless the text
+says so.
 
 .. list-table::
    :header-rows: 1
@@ -1017,9 +1034,13 @@ were not rerun with the release 0.4 blocks unless the text says so.
      - Command
      - Date
      - Source
+   * - release 0.4 sign-off run
+     - ``signoff run signoff/bosvc.toml`` and ``signoff run signoff/bosvc_core.toml`` in a clean
+       clone, three locked corners, 40 mismatch samples where a row says so (what CI runs)
+     - 2026-12-24
+     - extracted macro, extracted drawn cells alone (bosvc_core), model
    * - release 0.3 sign-off run
-     - ``signoff run signoff/bosvc.toml`` and ``signoff run signoff/bosvc_core.toml``, three locked
-       corners, 40 mismatch samples where a row says so (what CI runs)
+     - the same, on release 0.3
      - 2026-12-24
      - extracted core, model
    * - release 0.2 sign-off run
@@ -1027,24 +1048,30 @@ were not rerun with the release 0.4 blocks unless the text says so.
      - 2026-12-24
      - extracted core
    * - make datasheet
-     - the model bench at the three corners and at tt across temperature, the code sweep, the thd
-       bench at codes 1 to 15 and several amplitudes, .noise and the 40-sample offset run
+     - the model bench at the three corners and at tt across temperature, the code sweep, the
+       thd_code bench at codes 1, 2, 4, 8 and 15 and four amplitudes, .noise and the 40-sample
+       offset run at tt
      - 2026-12-24
-     - model, extracted core
-   * - thd and lp_src ratings
-     - ``signoff sim signoff/bosvc.toml thd --at code=... --at ipp=...`` and ``lp_src`` with the
-       source's capacitance and shunt set, at the three corners and the crossings
+     - model, extracted macro
+   * - thd rating
+     - ``signoff sim signoff/bosvc.toml thd --corner tt,ss_cold,ff_hot --at code=C --at ipp=A`` at
+       each code's rated amplitude, and at ss_cold at 1/0.7 of it
      - 2026-12-24
-     - extracted core
-   * - lp_dc
-     - ``signoff sim signoff/bosvc.toml lp_dc --corner tt,ss_cold,ff_hot --at xdc=...``
+     - extracted macro
+   * - lp_dc, psr_band, noise
+     - ``signoff sim signoff/bosvc.toml lp_dc --corner tt,ss_cold,ff_hot --at xdc=...``; psr_band
+       at the three corners (VREF's share); noise at ss_cold and ff_hot
      - 2026-12-24
-     - extracted core
-   * - make r8, make crossings
-     - benches overload and codestep at the three corners; every row's bench at the five crossings
+     - extracted macro
+   * - make r8, make sweep
+     - benches overload and codestep at the three corners; bench code_sweep at the three corners
      - 2026-12-24
-     - extracted core
+     - extracted macro
+   * - make crossings
+     - every row's bench at the five crossing corners, no mismatch
+     - 2026-12-24
+     - extracted macro
    * - make transfer, make buck
      - benches transfer and buck at tt
      - 2026-12-24
-     - extracted core
+     - extracted macro
