@@ -539,5 +539,19 @@ the extracted core).
   g_m falls and g_Y with it (the corner about 3 % lower). At ff cold dm - Y is 0.280 V, at ff hot
   3.0 V 0.215 V. The rejection miss comes at the same crossing; that it has the same cause is likely
   but not shown. No fix in release 0.4: each change redraws bosvc_ystage and reruns every figure.
-  Next step: about 50 mV more for M1 out of M1C's share (M1C's Vgs lower, or XMB's higher), which
-  M1C's 0.26 V in weak inversion allows. Listed in signoff/pending under crossings.
+- **What would mend it (diagnostic, not in the project).** The ystage deck on the macro's flat
+  extraction with XMB's length changed by hand (its Vgs, and so M1C's gate RC, rise with it), op and
+  g_Y over 4 g_R at code 15:
+
+  | XMB length | ss hot: dm - Y, D - dm, ratio | ss_cold: dm - Y, D - dm, ratio | ff_hot ratio |
+  |---|---|---|---|
+  | 1 um (drawn) | 0.200, 0.263 V, 0.952 | 0.220, 0.247 V, 0.990 | 0.982 |
+  | 2 um | 0.223, 0.238 V, 0.962 | 0.242, 0.224 V, 0.993 | 0.988 |
+  | 3 um | 0.240, 0.220 V, 0.969 | 0.256, 0.210 V, 0.995 | 0.991 |
+  | 4 um | 0.255, 0.204 V, 0.973 | 0.267, 0.199 V, 0.996 | 0.994 |
+  | 5 um | 0.267, 0.191 V, 0.977 | 0.276, 0.189 V, 0.997 | 0.995 |
+
+  So the headroom is the cause of ystage_body's miss, and XMB at 40/4 to 40/5 um mends it with M1C
+  still 0.19 V above its weak-inversion saturation edge (about 0.14 V at 125 C). Still to run with
+  it: the rejection rows (M1C's drain-source margin is what shields Y from D) and the corner rows
+  at every corner and crossing. Listed in signoff/pending under crossings.
