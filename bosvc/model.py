@@ -140,18 +140,18 @@ def source_impedance(host: Path = ROOT / "benches" / "host.inc") -> tuple[float,
     values = {}
     for key in ("rsrc", "csrc"):
         m = re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)(meg|[munpf]?)", text, re.I)
-        values[key] = _spice_number(m.group(1), m.group(2)) if m else None
+        values[key] = spice_number(m.group(1), m.group(2)) if m else None
     if values["rsrc"] is None or values["csrc"] is None:
         r = re.search(r"^Rsrc\s+\S+\s+\S+\s+([0-9.eE+-]+)(meg|[munpf]?)", text, re.I | re.M)
         c = re.search(r"^Csrc\s+\S+\s+\S+\s+([0-9.eE+-]+)(meg|[munpf]?)", text, re.I | re.M)
         if not (r and c):
             raise ModelError(f"{host}: no source shunt and capacitance found")
-        values = {"rsrc": _spice_number(*r.groups()), "csrc": _spice_number(*c.groups())}
+        values = {"rsrc": spice_number(*r.groups()), "csrc": spice_number(*c.groups())}
     return values["rsrc"], values["csrc"]
 
 
-def _spice_number(mantissa: str, suffix: str) -> float:
-    scale = {"": 1, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+def spice_number(mantissa: str, suffix: str) -> float:
+    scale = {"": 1, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
     return float(mantissa) * scale[suffix.lower()]
 
 
@@ -202,7 +202,7 @@ def devices(netlist: Path, cell: str) -> list[Device]:
         if d == s:
             continue
         params = dict(re.findall(r"(\w+)=([0-9.eE+-]+[a-z]*)", rest))
-        w, l = (_spice_number(*re.match(r"([0-9.eE+-]+)([a-z]*)", params[k]).groups()) for k in ("w", "l"))
+        w, l = (spice_number(*re.match(r"([0-9.eE+-]+)([a-z]*)", params[k]).groups()) for k in ("w", "l"))
         key = (kind.lower(), g, b, l, *sorted((d, s)))
         if key in groups:
             groups[key].names.append(name)

@@ -1,21 +1,19 @@
-"""The top level's wire loads for the model: writes benches/model/wireloads.inc.
+from __future__ import annotations
 
-Each net's capacitance in the macro's flat extraction less that of the block ports it joins in the
-blocks' own extractions, lumped to VSS (D, which runs over a VDD plane, to VDD).
-
-    python3 -m bosvc.wireloads FLAT LEAVES_DIR OUT
-
-FLAT is build/layout/bosvc.extracted.spice (make layout); LEAVES_DIR holds each block's extraction
-as CELL.spice (signoff's pex of signoff/bosvc_core.toml writes them to build/signoff/bosvc_core/netlists).
-"""
 import re
 import sys
 from pathlib import Path
 
+from .model import spice_number
+
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ["IIN", "Y2", "X1", "X2", "D", "R", "BC", "IB1", "IB2", "IB3", "VLP", "VHP"]
 TO_VDD = {"D"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
+USAGE = """usage: python3 -m bosvc.wireloads FLAT LEAVES_DIR OUT
+  FLAT: the macro's flat extraction (build/layout/bosvc.extracted.spice, make layout)
+  LEAVES_DIR: each block's extraction as CELL.spice (signoff's pex of signoff/bosvc_core.toml)
+  OUT: benches/model/wireloads.inc, each net's capacitance in the macro less that in its blocks,
+  lumped to VSS (D, which runs over a VDD plane, to VDD)"""
 
 
 class WireLoadError(Exception):
@@ -26,7 +24,7 @@ def farads(text: str) -> float:
     m = re.fullmatch(r"([-+0-9.eE]+)([fpna]?)", text)
     if not m:
         raise WireLoadError(f"capacitance not read: {text}")
-    return float(m.group(1)) * SCALE.get(m.group(2), 1.0)
+    return spice_number(*m.groups())
 
 
 def net_caps(text: str, cell: str) -> dict[str, float]:
@@ -65,10 +63,10 @@ def loads(flat: Path, leaves: Path, top: Path = ROOT / "cells" / "bosvc.spice") 
         if not path.exists():
             raise WireLoadError(f"no extraction of {cell}: {path}")
         text = path.read_text()
-        ports = re.search(rf"^\.subckt {cell} (.*)$", text, re.M).group(1).split()
+        caps = net_caps(text, cell)
+        ports = re.search(rf"^\.subckt {cell} (.*)$", text, re.M | re.I).group(1).split()
         if len(ports) != len(nets):
             raise WireLoadError(f"{cell}: {len(ports)} ports, {len(nets)} nets in the top level")
-        caps = net_caps(text, cell)
         for port, net in zip(ports, nets):
             if net in block:
                 block[net] += caps.get(port, 0.0)
@@ -95,7 +93,7 @@ def write(values: dict[str, float], out: Path) -> None:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 3:
-        print(__doc__)
+        print(USAGE, file=sys.stderr)
         return 2
     values = loads(Path(argv[0]), Path(argv[1]))
     write(values, Path(argv[2]))
