@@ -40,10 +40,6 @@ def core_lp() -> dict:
     return _lp_corner("core_lp")
 
 
-def top_lp() -> dict:
-    return _lp_corner("top_lp")
-
-
 def _offset(name: str) -> dict:
     d = _data(name)
     t, r1 = d["time"], float(np.median(d["r1"]))
@@ -232,7 +228,7 @@ def codestep() -> dict:
             "settle_ba_us": _recovery(t, ("vl", "vh"), d, 60e-6, t[-1]) * 1e6}
 
 
-BENCHES = {"lp_ac": lp_ac, "core_lp": core_lp, "top_lp": top_lp, "offset": offset, "shunt": shunt, "thd": thd_bench,
+BENCHES = {"lp_ac": lp_ac, "core_lp": core_lp, "offset": offset, "shunt": shunt, "thd": thd_bench,
            "hp_thd": hp_thd, "zf_loop": zf_loop, "ib_loop": ib_loop, "noise": noise, "startup": startup,
            "buck": buck, "psr_band": psr_band, "transfer": transfer, "idac": idac, "overload": overload,
            "codestep": codestep}

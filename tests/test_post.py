@@ -71,7 +71,7 @@ def test_lp_ac_ratio(tmp_path, monkeypatch):
     assert figures["ratio"] == pytest.approx(1.1 / 0.16, rel=4e-3)
 
 
-@pytest.mark.parametrize("bench,f_c", [("core_lp", 1.25e6), ("top_lp", 0.9e6)])
+@pytest.mark.parametrize("bench,f_c", [("core_lp", 1.25e6)])
 def test_lp_corner_benches_and_missing_file(tmp_path, monkeypatch, capsys, bench, f_c):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main([bench]) == 1
