@@ -349,7 +349,8 @@ below R1 at every code (make sweep, 2026-12-24, extracted macro). With mismatch,
 
 The HP gain falls short of 1 by C1/C_t (about 0.93) at the low codes, and further at the high
 codes, where the poles of the HP path come closer to the corner. The HP corner, taken against that
-lower gain, lies 4 % below the LP corner at code 1 and 18 % below it at code 15 (tt).
+lower gain, lies 4 % below the LP corner at code 1 and 17 % below it at code 15 (tt; make datasheet's
+code sweep, 2026-12-24, extracted macro).
 
 Input amplitude per code
 ~~~~~~~~~~~~~~~~~~~~~~~~

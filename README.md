@@ -3,9 +3,9 @@
 bosvc is a current-input first-order filter for buck-converter power-management chips. It takes the
 sensed inductor current into IIN and returns two voltages around the mid-rail reference VREF: VLP, a
 low-pass voltage for average-current telemetry, and VHP, a high-pass voltage for the ripple. Four
-static code pins set the corner from about 0.18 MHz (code 1) to 1.2 MHz (code 15). It runs from one
-supply of 3.0 to 3.6 V over -40 to 125 C, at transistor level on the kit's sg13_hv devices, and is
-delivered as one hard macro.
+static code pins set the corner from about 0.18 MHz (code 1) to 1.2 MHz (code 15) at tt (make
+sweep, 2026-12-24, extracted macro). It runs from one supply of 3.0 to 3.6 V over -40 to 125 C, at
+transistor level on the kit's sg13_hv devices, and is delivered as one hard macro.
 
 The circuit is the LP/HP filter of "Electronically tunable first order filters based on controllable
 second-generation voltage conveyors" (Figure 3): two controllable second-generation voltage
